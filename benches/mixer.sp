@@ -1,0 +1,49 @@
+cosira mixer: conversion gain, power, output common mode, lo feedthrough
+
+.include spice/cosira.spice
+
+.param vrf_pk=4.472m vlo_pk=0.4472 iz_pk=10u
+
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+vref vcm_ref 0 {vdd/2}
+
+* rf, -40 dBm available, 50 ohm a side
+vrf_p rfs_p 0 dc 0 sin(0 {vrf_pk} 900e6 0 0 0)
+vrf_n rfs_n 0 dc 0 sin(0 {vrf_pk} 900e6 0 0 180)
+rrf_p rfs_p rf_p 50
+rrf_n rfs_n rf_n 50
+
+* lo, 0 dBm available into 100 ohm differential
+vlo_p los_p 0 dc 0 sin(0 {vlo_pk} 1e9 0 0 0)
+vlo_n los_n 0 dc 0 sin(0 {vlo_pk} 1e9 0 0 180)
+rlo_p los_p lo_in_p 50
+rlo_n los_n lo_in_n 50
+
+xdut vdd 0 rf_p rf_n lo_in_p lo_in_n if_p if_n vcm_ref iref cosira
+
+* if load
+rif if_p if_n 1k
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+
+* small differential probe currents at 50 and 150 MHz for the if impedance
+iz50 if_n if_p dc 0 sin(0 {iz_pk} 50e6)
+iz150 if_n if_p dc 0 sin(0 {iz_pk} 150e6)
+
+.nodeset v(xdut.lo_p)={vdd} v(xdut.lo_n)=0 v(xdut.xlobuf.latch_p)={vdd} v(xdut.xlobuf.latch_n)=0
+
+.control
+save v(vdd) v(if_p) v(if_n) v(vcm_ref) v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n) i(vdd)
++ @n.xdut.xquad.xm1.nsg13_lv_nmos[ids] @n.xdut.xquad.xm2.nsg13_lv_nmos[ids]
++ @n.xdut.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]
++ @n.xdut.xlobuf.xp1_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp1_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp2_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp2_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xpl_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xpl_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp3_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp3_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp4_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp4_n.nsg13_lv_pmos[ids]
+tran 5p 300n 180n 5p
+set wr_singlescale
+set wr_vecnames
+wrdata mixer.dat v(vdd) v(if_p) v(if_n) v(vcm_ref) v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n) i(vdd)
++ @n.xdut.xquad.xm1.nsg13_lv_nmos[ids] @n.xdut.xquad.xm2.nsg13_lv_nmos[ids]
++ @n.xdut.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]
++ @n.xdut.xlobuf.xp1_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp1_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp2_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp2_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xpl_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xpl_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp3_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp3_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp4_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp4_n.nsg13_lv_pmos[ids]
+.endc
+.end

@@ -1,0 +1,78 @@
+"""Figures of a mixer transient: gain, power, common mode, lo feedthrough and the quad's state."""
+
+import re
+
+import numpy as np
+
+from . import tones, waveform
+
+PERIOD = 20e-9
+CYCLES = 5
+POINTS = 20000
+IF_LOAD = 1e3
+BUFFER_DEVICES = ("xp1_p", "xp1_n", "xp2_p", "xp2_n", "xpl_p", "xpl_n", "xp3_p", "xp3_n", "xp4_p", "xp4_n")
+NAMES = ["vdd", "if_p", "if_n", "vcm_ref", "x_p", "x_n", "lo_p", "lo_n", "i_vdd", "iq1", "iq2", "iq3", "iq4",
+         *(f"buffer_{device}" for device in BUFFER_DEVICES)]
+
+
+def deck_parameter(deck, name):
+    """A number that a .param line of the deck sets, with its scale suffix."""
+    found = re.search(rf"(?im)^\.param\b.*?\b{name}\s*=\s*([0-9.]+(?:e[+-]?\d+)?)(meg|[munpfk]?)(?![\w.])", deck)
+    if not found:
+        raise ValueError(f"the deck sets no {name}")
+    scale = {"": 1, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[found[2].lower()]
+    return float(found[1]) * scale
+
+
+def crossings(first, second):
+    """Values of first at each point where it crosses second, by linear interpolation."""
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    difference = first - second
+    index = np.nonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) < 0)[0]
+    if index.size == 0:
+        raise ValueError("the two waveforms never cross")
+    share = difference[index] / (difference[index] - difference[index + 1])
+    return first[index] + share * (first[index + 1] - first[index])
+
+
+def figures(data, vrf_avail, probe):
+    """The mixer's figures from the last CYCLES periods of the vectors in data (see NAMES)."""
+    time = data["time"]
+    start = time[-1] - CYCLES * PERIOD
+
+    def window(name):
+        return waveform.resample(time, data[name], start, PERIOD, CYCLES, POINTS)[1]
+
+    grid = waveform.resample(time, data["if_p"], start, PERIOD, CYCLES, POINTS)[0]
+    if_p, if_n = window("if_p"), window("if_n")
+    differential = if_p - if_n
+    vdd = tones.mean(window("vdd"))
+
+    result = {}
+    result["gain_db"] = tones.gain_db(tones.phasor(grid, differential, 100e6), vrf_avail)
+    result["power_mw"] = vdd * tones.mean(-window("i_vdd")) * 1e3
+    result["cm_error_mv"] = abs(tones.mean((if_p + if_n) / 2 - window("vcm_ref"))) * 1e3
+    result["lo_if_dbm"] = tones.dbm(tones.phasor(grid, differential, 1e9), IF_LOAD)
+
+    impedance = [abs(tones.phasor(grid, differential, frequency)) / probe for frequency in (50e6, 150e6)]
+    result["zif_50_ohm"], result["zif_150_ohm"] = impedance
+    result["zif_ohm"] = float(np.mean(impedance))
+
+    halves = {}
+    for half, pair in (("p", ("iq1", "iq2")), ("n", ("iq3", "iq4"))):
+        current = window(pair[0]) + window(pair[1])
+        halves[half] = (tones.mean(current), abs(tones.phasor(grid, current, 900e6)))
+        result[f"iq_{half}_ma"] = halves[half][0] * 1e3
+
+    # two equal tones of this level peak at twice the current of one
+    peak = 2 * max(signal for _, signal in halves.values())
+    result["iq_peak_ma"] = peak * 1e3
+    result["iq_headroom"] = min(quiescent for quiescent, _ in halves.values()) / peak
+
+    lo_p, lo_n = window("lo_p"), window("lo_n")
+    result["lo_cross_v"] = float(np.min(crossings(lo_p, lo_n)))
+    swing = min(lo_p.max(), lo_n.max()) - max(lo_p.min(), lo_n.min())
+    result["lo_swing_pct"] = 100 * swing / vdd
+    result["lobuf_ma"] = sum(tones.mean(window(f"buffer_{device}")) for device in BUFFER_DEVICES) * 1e3
+    result["x_min_v"] = float(min(window("x_p").min(), window("x_n").min()))
+    return result

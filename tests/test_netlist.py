@@ -1,0 +1,77 @@
+import pytest
+
+from cosira_meas.netlist import find_device, find_top_device, instances, top_instances
+
+NMOS = "sg13_lv_nmos"
+
+
+@pytest.fixture
+def quad(cases):
+    return (cases / "quad.spice").read_text()
+
+
+@pytest.fixture
+def extracted(cases):
+    return (cases / "quad_extracted.spice").read_text()
+
+
+def test_instances_read(quad):
+    found = instances(quad, "QUAD_PROBE")
+    assert [item.name for item in found] == ["xm1", "xm2", "xm3", "xm4", "xr1"]
+    assert found[2].nets == ("x_p", "lo_n", "sn_n", "vss") and found[2].model == NMOS
+    assert found[2].params == {"w": "8u", "l": "0.13u", "ng": "4"}
+    assert found[3].params["w"] == "8u"
+    assert found[4].params["l"] == "{2 * lr}"
+    assert [item.name for item in top_instances(quad)] == ["xquad", "xload"]
+
+
+@pytest.mark.parametrize("nets, name", [
+    ({0: "x_p", 2: "sn_p"}, "xm1"),
+    ({0: "x_p", 2: "sn_n"}, "xm3"),
+    ({0: "X_N", 1: "lo_p"}, "xm4"),
+    ({1: "lo_n", 2: "sn_p"}, "xm2"),
+])
+def test_unique_pattern_found(quad, nets, name):
+    assert find_device(quad, "quad_probe", NMOS, nets) == name
+
+
+@pytest.mark.parametrize("model, nets", [
+    (NMOS, {0: "x_p"}),
+    (NMOS, {0: "sn_p"}),
+    ("sg13_lv_pmos", {0: "x_p", 2: "sn_p"}),
+    (NMOS, {0: "x_p", 7: "sn_p"}),
+    (NMOS, {}),
+])
+def test_ambiguous_or_absent_raise(quad, model, nets):
+    with pytest.raises(ValueError):
+        find_device(quad, "quad_probe", model, nets)
+
+
+def test_scoped_to_subcircuit(quad):
+    assert find_device(quad, "load_probe", "sg13_lv_pmos", {0: "x_n"}) == "xm2"
+    assert find_device(quad, "quad_probe", "rppd", {0: "x_p"}) == "xr1"
+
+
+def test_flat_extracted(extracted):
+    assert len(top_instances(extracted, title=True)) == 4
+    assert find_top_device(extracted, NMOS, {0: "x_p", 2: "sn_n"}, title=True) == "m$3"
+    with pytest.raises(ValueError):
+        find_top_device(extracted, NMOS, {2: "sn_n"}, title=True)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("+ x_p x_n\n", "continuation"),
+    (".subckt open a b\nxm1 a b a a sg13_lv_nmos\n", "no .ends"),
+    (".ends\n", "outside any subcircuit"),
+    (".subckt open a b\nxm1 a b a a sg13_lv_nmos w={2*\n.ends\n", "unbalanced"),
+    (".subckt open a b\nxm1 a w=1u b sg13_lv_nmos\n.ends\n", "can't read"),
+])
+def test_garbled_netlists_raise(text, message):
+    with pytest.raises(ValueError, match=message):
+        instances(text, "open")
+
+
+def test_unknown_subcircuit_raises(quad):
+    with pytest.raises(ValueError):
+        instances(quad, "nokit_cell")
