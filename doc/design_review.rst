@@ -1,0 +1,96 @@
+Design review
+=============
+
+The findings of the architecture review, and the cases of a second review of the
+plan, with the fix taken and the test or run that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The AC-coupled, self-biased LO buffer sits near vdd/2 in ``.op``, so
+       static benches would measure a state that never occurs.
+     - blocks
+     - A weak cross-coupled inverter pair gives the buffer two stable states.
+       Static benches push the latch into a state for a first operating point
+       and then hold it with a ``.nodeset`` on every node.
+     - noise, match and cmfb_loop print v(lo_p), v(lo_n) and v(x_p) for both
+       states and exit non-zero unless one phase is above 0.9 vdd, the other
+       below 0.1 vdd, and x is within 20 mV of its mean in a 60 ns run with the
+       LO running.
+   * - R2
+     - ro and C_x at node x shunt part of the RF current, and the commutated
+       node x loads the IF.
+     - blocks
+     - Transconductors at L = 0.2 um, node x kept small. The model is not built
+       yet.
+     - mixer prints the IF impedance with the LO running (zif_ohm, from probe
+       tones at 50 and 150 MHz); conversion_gain at slow_hot. The
+       model_agreement row is pending.
+   * - R3
+     - LO phases crossing at vdd/2 leave both switches of a half off for about
+       70 ps per edge.
+     - margin
+     - Skewed final inverters put the crossing near 0.99 V at slow.
+     - mixer prints lo_cross_v and x_min_v; the saturation margin in mixer_mc is
+       a minimum over the settled transient.
+   * - R4
+     - At slow a switch cannot carry current back from x, so the RF current
+       clips at the quad current.
+     - blocks
+     - Quad current near 0.65 mA per half.
+     - mixer prints the quad current per half, and the project's quad_current
+       row holds it at three times the two-tone peak signal current at every
+       corner. The model's current floor and make twotone are not built yet.
+   * - R5
+     - DIBL moves the mirrored NMOS current when the reference drain sits at
+       vgs rather than at node x.
+     - margin
+     - The reference drain is held near node x by an rppd drop (0.46 V at
+       typical, 0.52 V at slow against x near 0.44 to 0.52 V).
+     - quad current per half printed at every corner and held by quad_current.
+   * - R6
+     - The LO buffer budget was too small for the quad gates.
+     - margin
+     - Buffer budget 1.5 mA; the buffer draws 0.64 to 0.91 mA in the mixer.
+     - mixer prints lobuf_ma beside power_mw.
+   * - R7
+     - A probe by device name fails on a renumbered extracted netlist.
+     - blocks
+     - mixer_mc finds each transconductor and load device by the nets on its
+       drain and source, and fails unless each pattern matches one device.
+     - mixer_mc with 16 samples on the schematic. The extracted core is not
+       drawn yet.
+   * - R8
+     - An unrenamed mismatch section makes the nominal run repeat the sample.
+     - blocks
+     - mixer_mc writes the nominal header by renaming every mismatch section
+       and fails unless none is left and the text changed.
+     - pytest (tests/test_header.py): an unchanged header fails, two seeds give
+       different samples and the same nominal text but for the seed.
+   * - R9
+     - Fault reruns of 32 transients push a two-core CI run past its time.
+     - time
+     - The CMFB swap is aimed at cmfb_phase_margin and startup. Faults are not
+       planted yet.
+     - pending until the faults come; a whole CI run on two cores is not
+       recorded yet.
+   * - R10
+     - A fault inside a drawn block changes nothing simulated.
+     - blocks
+     - Faults go outside drawn schematics.
+     - pending with the faults.
+   * - Second review, case 1
+     - A signed common-mode error of -55 mV passes a lone maximum of 40 mV, and
+       so would a model gain error of -2 dB.
+     - blocks
+     - mixer and mixer_mc print cm_error_mv as an absolute value; the model
+       bench, when built, prints gain_error_db as an absolute value.
+     - pytest (tests/test_mixer.py) checks a 55 mV error above and below the
+       reference. The model bench is not built yet.
