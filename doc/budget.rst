@@ -1,10 +1,10 @@
 Budgets
 =======
 
-The budgets below are those of the design as it now stands. Figures marked
-measured come from the signoff run named in the README's table of results
-(``make check``, schematic netlists, ``signoff/cosira.toml``), at the corner
-given.
+The budgets below are those of the design as it now stands. Every figure named
+here was printed by ``signoff sim signoff/cosira.toml BENCH --corner CORNER`` on
+the schematic netlists, with the bench and corner given beside it, or by the
+signoff run named in the README's table of results.
 
 Power
 -----
@@ -16,10 +16,10 @@ Power
      - Design current (typical, 1.2 V)
      - Note
    * - Transconductor, two halves
-     - In 2.0 mA, Ip 1.33 mA, quad 0.64 mA per half
+     - In 1.96 mA, Ip 1.33 mA (gm_block, typical); quad 0.64 mA per half (mixer, typical)
      - Only In is drawn from the supply through the quad and loads; Ip comes from vdd directly.
    * - LO buffer, both chains
-     - 0.77 mA measured (lobuf_ma)
+     - 0.77 mA (lobuf_ma, mixer, typical)
      - Below the 1.5 mA allotted, because the quad gates draw less charge than 0.4 pF at full swing.
    * - CMFB amplifier, bias mirrors, iref
      - 0.27 mA
@@ -32,8 +32,8 @@ Transconductor bias
 
 The NMOS reference (1.5/0.2, one finger of the 40 in each NMOS transconductor)
 carries iref. A 3 kohm rppd between its gate and drain holds the drain near
-node x (0.46 V at typical, 0.52 V at slow) instead of at vgs. This moves In by
-under 3 % across the corners instead of 9 %. The PMOS reference (8/0.2) is fed
+node x (0.46 V at typical, 0.52 V at slow, dref_v of gm_block) instead of at vgs. This moves In by
+by under 3 % instead of 9 % at slow (a scratch sweep of the 1.5/0.2 mirror against its drain voltage). The PMOS reference (8/0.2) is fed
 150 uA from a 4.5/0.2 NMOS copy, so In and Ip follow the same reference and the
 quad current moves only by its own share when the reference does.
 

@@ -33,7 +33,28 @@ signal currents add.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: written by doc/results_table.py -->
+From the run `bash .ci/run` (make check, then `signoff run signoff/cosira.toml`) on a fresh clone of commit 0a5c2f5, at the corners typical, slow, slow_hot and fast of signoff/corners.limits.toml, with 16 mismatch samples at slow; verdict SIGNOFF OPEN with the two model rows pending. Every figure comes from the schematic netlists of the blocks (spice/*.spice, wire loads estimated) simulated in ngspice by the bench of its row; the noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, differential IF over available RF voltage | at least 12 | 15.319 | dB | slow_hot | 15.319 | 17.332 | met on the schematic |
+| DSB noise figure, estimate from .noise | at most 12 | 5.0095 | dB | slow_hot | 3.74 | 5.0095 | met on the schematic |
+| Output common mode from reference, LO running, every mismatch sample | at most 40 | 6.103 | mV | slow sample 5 | 0.090324 | 6.103 | met on the schematic |
+| Conversion gain shift from the mismatch-free value, every mismatch sample | at most 1 | 0.36147 | dB | slow sample 4 | 0.011672 | 0.36147 | met on the schematic |
+| LO at the IF output, differential, worst mismatch sample | at most -30 | -44.663 | dBm | slow sample 14 | -74.117 | -44.663 | met on the schematic |
+| IIP3, two-tone at 899.5 and 900.5 MHz, model | at least -15 |  | dBm |  |  |  | not measured |
+| Power from the supply, LO buffer included | at most 9 | 5.9344 | mW | typical | 5.9344 | 5.9344 | met on the schematic |
+| Differential S11 at 900 MHz | at most -10 | -11.717 | dB | slow_hot | -17.841 | -11.717 | met on the schematic (stretch) |
+| DSB noise figure estimate at typical | at most 9 | 4.2571 | dB | typical | 4.2571 | 4.2571 | met on the schematic (stretch) |
+| Conversion gain at the typical corner alone | at least 12 | 16.236 | dB | typical | 16.236 | 16.236 | met on the schematic |
+| Common-mode feedback loop phase margin | at least 45 | 57.044 | deg | slow | 57.044 | 70.934 | met on the schematic |
+| From supply ramp to LO buffer swinging and output common mode settled | at most 500 | 427 | ns | slow | 306 | 427 | met on the schematic |
+| Model against transistors, conversion gain | at most 0.5 |  | dB |  |  |  | not measured |
+| Quad current per half over the two-tone peak signal current | at least 3 | 3.346 |  | fast | 3.346 | 5.0242 | met on the schematic |
+| LO swing at the quad gates, share of the supply | at least 90 | 104.81 | % | fast | 104.81 | 107.97 | met on the schematic |
+| Saturation margin of transconductors and loads, minimum over the transient, every mismatch sample | at least 0 | 181.7 | mV | slow sample 1 | 181.7 | 206.69 | met on the schematic |
+<!-- end of results -->
 
 ## Use
 
