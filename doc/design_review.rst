@@ -37,14 +37,14 @@ plan, with the fix taken and the test or run that covers each one.
      - LO phases crossing at vdd/2 leave both switches of a half off for about
        70 ps per edge.
      - margin
-     - Skewed final inverters put the crossing near 0.99 V at slow.
+     - Skewed final inverters put the crossing at 0.99 V at slow (lo_cross_v, signoff sim mixer, slow, schematic).
      - mixer prints lo_cross_v and x_min_v; the saturation margin in mixer_mc is
        a minimum over the settled transient.
    * - R4
      - At slow a switch cannot carry current back from x, so the RF current
        clips at the quad current.
      - blocks
-     - Quad current near 0.65 mA per half.
+     - Quad current of 0.61 to 0.66 mA per half over the corners (iq_p_ma, signoff sim mixer at each corner, schematic).
      - mixer prints the quad current per half, and the project's quad_current
        row holds it at three times the two-tone peak signal current at every
        corner. The model's current floor and make twotone are not built yet.
@@ -52,13 +52,14 @@ plan, with the fix taken and the test or run that covers each one.
      - DIBL moves the mirrored NMOS current when the reference drain sits at
        vgs rather than at node x.
      - margin
-     - The reference drain is held near node x by an rppd drop (0.46 V at
-       typical, 0.52 V at slow against x near 0.44 to 0.52 V).
+     - The reference drain is held near node x by an rppd drop (dref_v of
+       signoff sim gm_block: 0.46 V at typical, 0.52 V at slow, against x_min_v
+       of 0.40 V at slow and 0.51 V at typical in the mixer bench).
      - quad current per half printed at every corner and held by quad_current.
    * - R6
      - The LO buffer budget was too small for the quad gates.
      - margin
-     - Buffer budget 1.5 mA; the buffer draws 0.64 to 0.91 mA in the mixer.
+     - Buffer budget 1.5 mA; the buffer draws 0.64 to 0.91 mA (lobuf_ma, signoff sim mixer at each corner, schematic).
      - mixer prints lobuf_ma beside power_mw.
    * - R7
      - A probe by device name fails on a renumbered extracted netlist.
