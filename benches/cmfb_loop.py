@@ -3,7 +3,6 @@
 import re
 import sys
 
-
 import static
 from cosira_meas import loop, raw
 
