@@ -21,7 +21,11 @@ xcmfb cm vcm_ref ctrl bias_tail vdd vss cosira_cmfb
 
 xbias iref bias_n bias_p bias_tail vdd vss cosira_bias
 
-* wire loads, estimated
+* wire loads between blocks, estimated
+cwin_p in_p vss 20f
+cwin_n in_n vss 20f
+cwx_p x_p vss 30f
+cwx_n x_n vss 30f
 cwlo_p lo_p vss 40f
 cwlo_n lo_n vss 40f
 cwif_p if_p vss 25f

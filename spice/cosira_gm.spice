@@ -32,10 +32,4 @@ xmp_n x_n gp_n sp_n vdd sg13_lv_pmos w=74u l=0.2u ng=37
 xcgn_n gn_n sn_n cap_cmim w=23u l=23u
 xcgp_n gp_n sp_n cap_cmim w=23u l=23u
 
-* wire loads, estimated
-cwx_p x_p vss 30f
-cwx_n x_n vss 30f
-cwin_p in_p vss 20f
-cwin_n in_n vss 20f
-
 .ends cosira_gm
