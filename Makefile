@@ -1,31 +1,49 @@
 CONFIG := signoff/cosira.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := signoff/cosira_gm.toml signoff/cosira_quad.toml signoff/cosira_cmfb.toml
 CORNER ?= typical
 VDD ?=
 TEMP ?=
 SEED ?= 0
+SAMPLES ?= 16
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 BLOCKS := gm_block lobuf_block load_block cmfb_block
+PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: sim mc blocks test check
+.PHONY: packages layout extract sim mc blocks test check
+
+packages:
+	python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+
+# gds of the drawn core under build/gds
+layout:
+	$(KLAYOUT_PYTHON) layout/draw.py build/gds
+
+# drc, lvs and the block rows of the drawn cells, then the main benches on their extraction
+extract: packages layout
+	@status=0; \
+	for config in $(DRAWN); do signoff run $$config || status=1; done; \
+	signoff sim $(CONFIG) mixer noise match --corner $(CORNER) $(AT) --samples 0 || status=1; \
+	exit $$status
 
 # conversion gain and lo feedthrough (mixer), noise and match at one corner
-sim:
+sim: packages layout
 	signoff sim $(CONFIG) mixer noise match --corner $(CORNER) $(AT) --samples 0
 
 # mismatch benches at the headroom corner; SEED draws another set of samples
-mc:
-	signoff sim $(CONFIG) mixer_mc --corner slow --seed $(SEED)
+mc: packages layout
+	signoff sim $(CONFIG) mixer_mc --corner slow --seed $(SEED) --samples $(SAMPLES)
 
-blocks:
+blocks: packages layout
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER) $(AT) --samples 0
 
-test:
+test: packages
 	python3 -m pytest -q
 
-check: test
+check: packages layout test
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \

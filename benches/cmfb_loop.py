@@ -18,8 +18,7 @@ vloop xdut.ctrl xdut.ctrl_amp dc 0 ac 0
 iloop 0 xdut.ctrl dc 0 ac 0
 """
 
-CONTROL = static.STATE + """
-set filetype=ascii
+CONTROL = """set filetype=ascii
 alter vloop acmag=1
 ac dec 20 1e3 1e10
 write voltage_{name}.raw v(xdut.ctrl) v(xdut.ctrl_amp)

@@ -15,8 +15,7 @@ rlo_n lo_in_n 0 50
 xdut vdd 0 rf_p rf_n lo_in_p lo_in_n if_p if_n vcm_ref iref cosira
 """
 
-CONTROL = static.STATE + """
-set filetype=ascii
+CONTROL = """set filetype=ascii
 ac lin 1 900e6 900e6
 write match_{name}.raw v(rf_p) v(rf_n) i(vrf)
 .endc

@@ -31,19 +31,16 @@ cif_n if_n 0 1p
 iz50 if_n if_p dc 0 sin(0 {iz_pk} 50e6)
 iz150 if_n if_p dc 0 sin(0 {iz_pk} 150e6)
 
+* an operating point near the running one, so that newton converges from it at once
 .nodeset v(xdut.lo_p)={vdd} v(xdut.lo_n)=0 v(xdut.xlobuf.latch_p)={vdd} v(xdut.xlobuf.latch_n)=0
+.nodeset v(iref)=0.6 v(xdut.ctrl)={vdd-0.65} v(if_p)={vdd/2} v(if_n)={vdd/2}
+.nodeset v(xdut.x_p)={vdd/2-0.08} v(xdut.x_n)={vdd/2-0.08}
 
 .control
 save v(vdd) v(if_p) v(if_n) v(vcm_ref) v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n) i(vdd)
-+ @n.xdut.xquad.xm1.nsg13_lv_nmos[ids] @n.xdut.xquad.xm2.nsg13_lv_nmos[ids]
-+ @n.xdut.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]
-+ @n.xdut.xlobuf.xp1_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp1_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp2_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp2_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xpl_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xpl_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp3_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp3_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp4_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp4_n.nsg13_lv_pmos[ids]
 tran 5p 300n 180n 5p
 set wr_singlescale
 set wr_vecnames
 wrdata mixer.dat v(vdd) v(if_p) v(if_n) v(vcm_ref) v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n) i(vdd)
-+ @n.xdut.xquad.xm1.nsg13_lv_nmos[ids] @n.xdut.xquad.xm2.nsg13_lv_nmos[ids]
-+ @n.xdut.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]
-+ @n.xdut.xlobuf.xp1_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp1_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp2_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp2_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xpl_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xpl_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp3_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp3_n.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp4_p.nsg13_lv_pmos[ids] @n.xdut.xlobuf.xp4_n.nsg13_lv_pmos[ids]
 .endc
 .end

@@ -28,8 +28,7 @@ iquad xdut.x_n xdut.x_p dc 0 ac 0
 iif if_n if_p dc 0 ac 0
 """
 
-CONTROL = static.STATE + """
-set filetype=ascii
+CONTROL = """set filetype=ascii
 noise v(if_p,if_n) vrf lin 11 100e6 1100e6 1
 setplot noise1
 write noise_{name}.raw
@@ -61,6 +60,7 @@ xquad x_p x_n gate_p gate_n if_p if_n 0 cosira_quad
 xload if_p if_n cm ctrl vdd cosira_load
 xcmfb cm vcm_ref ctrl bias_tail vdd 0 cosira_cmfb
 xbias iref bias_n bias_p bias_tail vdd 0 cosira_bias
+.nodeset v(iref)=0.6 v(ctrl)={{vdd-0.65}} v(if_p)={{vdd/2}} v(if_n)={{vdd/2}} v(x_p)={{vdd/2-0.08}} v(x_n)={{vdd/2-0.08}}
 .control
 set filetype=ascii
 noise v(if_p,if_n) vrf lin 1 100e6 100e6 1

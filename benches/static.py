@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from cosira_meas import raw, spice, tones, waveform
+from cosira_meas import netlist, raw, spice, tones, waveform
 
 ROOT = Path.cwd()
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -31,8 +31,7 @@ vlo_n los_n 0 dc 0 sin(0 0.4472 1e9 0 0 180)
 rlo_p los_p lo_in_p 50
 rlo_n los_n lo_in_n 50
 xdut vdd 0 rf_p rf_n lo_in_p lo_in_n if_p if_n vcm_ref iref cosira
-.nodeset v(xdut.lo_p)={{vdd}} v(xdut.lo_n)=0 v(xdut.xlobuf.latch_p)={{vdd}} v(xdut.xlobuf.latch_n)=0
-.control
+{nodeset_a}.control
 save v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n)
 tran 5p 60n 40n 5p
 set wr_singlescale
@@ -42,10 +41,18 @@ wrdata settle.dat v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n)
 .end
 """
 
+# an operating point near the running one in each lo state, so that newton converges from it at once
+NEAR = """.nodeset v(iref)=0.6 v(xdut.ctrl)={vdd-0.65} v(if_p)={vdd/2} v(if_n)={vdd/2}
+.nodeset v(xdut.x_p)={vdd/2-0.08} v(xdut.x_n)={vdd/2-0.08}
+"""
+NODESETS = {"a": NEAR + ".nodeset v(xdut.lo_p)={vdd} v(xdut.lo_n)=0 v(xdut.xlobuf.latch_p)={vdd} v(xdut.xlobuf.latch_n)=0\n",
+            "b": NEAR + ".nodeset v(xdut.lo_p)=0 v(xdut.lo_n)={vdd} v(xdut.xlobuf.latch_p)=0 v(xdut.xlobuf.latch_n)={vdd}\n"}
+
 # currents that push the lo buffer's latch into state a or b for a first operating point
 KICK = """
 ikick_p {into_p} {from_p} dc 50u
 ikick_n {into_n} {from_n} dc 50u
+{nodeset}
 .control
 op
 set filetype=ascii
@@ -56,7 +63,7 @@ write kick_{name}.raw
 KICKS = {"a": {"into_p": "0", "from_p": "xdut.xlobuf.latch_p", "into_n": "xdut.xlobuf.latch_n", "from_n": "0"},
          "b": {"into_p": "xdut.xlobuf.latch_p", "from_p": "0", "into_n": "0", "from_n": "xdut.xlobuf.latch_n"}}
 
-# op lines of a static deck, after the nodesets that hold its state
+# op lines of a static deck, after the nodesets that hold its state; the bench's control lines follow
 STATE = """
 .control
 op
@@ -64,7 +71,7 @@ echo "state lo_p = $&v(xdut.lo_p)"
 echo "state lo_n = $&v(xdut.lo_n)"
 echo "state x_p = $&v(xdut.x_p)"
 echo "state x_n = $&v(xdut.x_n)"
-echo "state vth = $&@n.xdut.xquad.xm1.nsg13_lv_nmos[vth]"
+echo "state vth = $&{switch}[vth]"
 """
 
 STATES = ("a", "b")
@@ -72,7 +79,14 @@ STATES = ("a", "b")
 
 def fill(title, top=None):
     return {"title": title, "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "top": top or ROOT / "spice/cosira.spice"}
+            "top": top or ROOT / "spice/cosira.spice", "nodeset_a": NODESETS["a"]}
+
+
+def state_lines():
+    """STATE, reading the threshold of one finger of the switch from x_p to if_p under lo_p."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    switch = netlist.find_fingers(text, "cosira_quad", "sg13_lv_nmos", "if_p", "x_p", gate="lo_p")[0]
+    return STATE.replace("{switch}", f"@n.xdut.xquad.{switch}.nsg13_lv_nmos")
 
 
 def settle():
@@ -94,7 +108,7 @@ def hold(name, circuit):
     then lands on the latch's metastable point. With every node set, Newton converges at
     once and the state holds with no source left on the latch.
     """
-    spice.simulate(FOLDER, f"kick_{name}", circuit + KICK.format(name=name, **KICKS[name]))
+    spice.simulate(FOLDER, f"kick_{name}", circuit + KICK.format(name=name, nodeset=NODESETS[name], **KICKS[name]))
     vectors = raw.read_raw(FOLDER / f"kick_{name}.raw")
     nodes = {key[2:-1]: float(value[0]) for key, value in vectors.items() if key.startswith("v(") and key.endswith(")")}
     if not nodes:
@@ -104,7 +118,7 @@ def hold(name, circuit):
 
 def run_state(name, circuit, control, x_mean):
     """Run a static deck in state name and check its state; returns its log."""
-    log = spice.simulate(FOLDER, f"state_{name}", circuit + hold(name, circuit) + control)
+    log = spice.simulate(FOLDER, f"state_{name}", circuit + hold(name, circuit) + state_lines() + control)
     return log, check(log, name, x_mean)
 
 

@@ -19,12 +19,9 @@ def record(cm_offset=0.02, if_amplitude=0.03, lo_leak=1e-3, supply_ma=5.0, quad=
     data["lo_p"] = 0.6 + 0.6 * np.clip(3 * cos(1e9), -1, 1)
     data["lo_n"] = 0.6 - 0.6 * np.clip(3 * cos(1e9), -1, 1)
     data["i_vdd"] = np.full_like(time, -supply_ma * 1e-3)
-    data["iq1"] = quad[0] / 2 + 50e-6 * cos(900e6)
-    data["iq2"] = np.full_like(time, quad[0] / 2)
-    data["iq3"] = np.full_like(time, quad[1] / 2)
-    data["iq4"] = quad[1] / 2 + 20e-6 * cos(900e6)
-    for device in mixer.BUFFER_DEVICES:
-        data[f"buffer_{device}"] = np.full_like(time, 0.1e-3)
+    data["iq_p"] = quad[0] + 50e-6 * cos(900e6)
+    data["iq_n"] = quad[1] + 20e-6 * cos(900e6)
+    data["lobuf"] = np.full_like(time, 1.0e-3)
     return data
 
 
@@ -70,7 +67,7 @@ def test_deck_parameter_scales():
 
 def test_missing_vector_and_short_record_fail():
     data = record()
-    del data["iq3"]
+    del data["iq_n"]
     with pytest.raises(KeyError):
         mixer.figures(data, VRF, PROBE)
     short = {name: values[:1000] for name, values in record().items()}

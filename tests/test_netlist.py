@@ -1,6 +1,6 @@
 import pytest
 
-from cosira_meas.netlist import find_device, find_top_device, instances, top_instances
+from cosira_meas.netlist import find_device, find_fingers, find_top_device, instances, top_instances
 
 NMOS = "sg13_lv_nmos"
 
@@ -75,3 +75,34 @@ def test_garbled_netlists_raise(text, message):
 def test_unknown_subcircuit_raises(quad):
     with pytest.raises(ValueError):
         instances(quad, "nokit_cell")
+
+
+@pytest.fixture
+def fingers(cases):
+    return (cases / "quad_fingers.spice").read_text()
+
+
+def test_fingers_in_both_orientations(fingers):
+    found = find_fingers(fingers, "cosira_quad", NMOS, "if_p", "x_p")
+    assert found == ["x0", "x1", "x5"]
+    assert find_fingers(fingers, "cosira_quad", NMOS, "x_p", "if_p") == found
+
+
+def test_fingers_by_gate(fingers):
+    assert find_fingers(fingers, "cosira_quad", NMOS, "if_n", "x_p", gate="lo_n") == ["x2", "x3"]
+    with pytest.raises(ValueError, match="with gate lo_p"):
+        find_fingers(fingers, "cosira_quad", NMOS, "if_n", "x_p", gate="lo_p")
+
+
+def test_fingers_on_a_schematic(quad):
+    assert find_fingers(quad, "quad_probe", NMOS, "x_n", "sn_n") == ["xm4"]
+
+
+@pytest.mark.parametrize("model, drain, source", [
+    (NMOS, "x_n", "if_n"),
+    ("sg13_lv_pmos", "if_p", "x_p"),
+    (NMOS, "vss", "vss"),
+])
+def test_no_fingers_raise(fingers, model, drain, source):
+    with pytest.raises(ValueError):
+        find_fingers(fingers, "cosira_quad", model, drain, source)

@@ -10,9 +10,7 @@ PERIOD = 20e-9
 CYCLES = 5
 POINTS = 20000
 IF_LOAD = 1e3
-BUFFER_DEVICES = ("xp1_p", "xp1_n", "xp2_p", "xp2_n", "xpl_p", "xpl_n", "xp3_p", "xp3_n", "xp4_p", "xp4_n")
-NAMES = ["vdd", "if_p", "if_n", "vcm_ref", "x_p", "x_n", "lo_p", "lo_n", "i_vdd", "iq1", "iq2", "iq3", "iq4",
-         *(f"buffer_{device}" for device in BUFFER_DEVICES)]
+NAMES = ["vdd", "if_p", "if_n", "vcm_ref", "x_p", "x_n", "lo_p", "lo_n", "i_vdd", "iq_p", "iq_n", "lobuf"]
 
 
 def deck_parameter(deck, name):
@@ -59,8 +57,8 @@ def figures(data, vrf_avail, probe):
     result["zif_ohm"] = float(np.mean(impedance))
 
     halves = {}
-    for half, pair in (("p", ("iq1", "iq2")), ("n", ("iq3", "iq4"))):
-        current = window(pair[0]) + window(pair[1])
+    for half in ("p", "n"):
+        current = window(f"iq_{half}")
         halves[half] = (tones.mean(current), abs(tones.phasor(grid, current, 900e6)))
         result[f"iq_{half}_ma"] = halves[half][0] * 1e3
 
@@ -73,6 +71,6 @@ def figures(data, vrf_avail, probe):
     result["lo_cross_v"] = float(np.min(crossings(lo_p, lo_n)))
     swing = min(lo_p.max(), lo_n.max()) - max(lo_p.min(), lo_n.min())
     result["lo_swing_pct"] = 100 * swing / vdd
-    result["lobuf_ma"] = sum(tones.mean(window(f"buffer_{device}")) for device in BUFFER_DEVICES) * 1e3
+    result["lobuf_ma"] = tones.mean(window("lobuf")) * 1e3
     result["x_min_v"] = float(min(window("x_p").min(), window("x_n").min()))
     return result

@@ -137,3 +137,27 @@ def find_device(text, subckt, model, nets, title=False):
 def find_top_device(text, model, nets, title=False):
     """As find_device, among the top-level instances of a flat netlist."""
     return _match(top_instances(text, title), model, nets)
+
+
+def find_fingers(text, subckt, model, drain, source, gate=None):
+    """The names of every instance of model in subckt between the nets drain and source.
+
+    An extracted netlist writes a multi-finger device as one instance a finger, some
+    with drain and source exchanged, so either order matches. The kit's MOS model
+    orients itself, so ids and vds read the same in both. Raises unless at least one
+    instance matches.
+    """
+    drain, source, model = str(drain).lower(), str(source).lower(), str(model).lower()
+    if drain == source:
+        raise ValueError(f"drain and source are both {drain}")
+    found = []
+    for item in instances(text, subckt):
+        if item.model != model or len(item.nets) < 3:
+            continue
+        if gate is not None and item.nets[1] != str(gate).lower():
+            continue
+        if {item.nets[0], item.nets[2]} == {drain, source}:
+            found.append(item.name)
+    if not found:
+        raise ValueError(f"no {model} in {subckt} between {drain} and {source}" + (f" with gate {gate}" if gate else ""))
+    return found
