@@ -13,7 +13,9 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: packages layout extract sim mc blocks test check
+CORE := cosira_gm cosira_quad cosira_cmfb
+
+.PHONY: packages layout netlists extract sim mc blocks test check
 
 packages:
 	python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -22,28 +24,35 @@ packages:
 layout:
 	$(KLAYOUT_PYTHON) layout/draw.py build/gds
 
+# magic's extraction of the core, with each device's fingers folded for the mixer benches
+netlists: packages layout
+	for cell in $(CORE); do \
+	    signoff extract signoff/$$cell.toml $$cell && \
+	    python3 -m cosira_meas.fingers build/extracted/$$cell.spice build/folded/$$cell.spice || exit 1; \
+	done
+
 # drc, lvs and the block rows of the drawn cells, then the main benches on their extraction
-extract: packages layout
+extract: netlists
 	@status=0; \
 	for config in $(DRAWN); do signoff run $$config || status=1; done; \
 	signoff sim $(CONFIG) mixer noise match --corner $(CORNER) $(AT) --samples 0 || status=1; \
 	exit $$status
 
 # conversion gain and lo feedthrough (mixer), noise and match at one corner
-sim: packages layout
+sim: netlists
 	signoff sim $(CONFIG) mixer noise match --corner $(CORNER) $(AT) --samples 0
 
 # mismatch benches at the headroom corner; SEED draws another set of samples
-mc: packages layout
+mc: netlists
 	signoff sim $(CONFIG) mixer_mc --corner slow --seed $(SEED) --samples $(SAMPLES)
 
-blocks: packages layout
+blocks: netlists
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER) $(AT) --samples 0
 
 test: packages
 	python3 -m pytest -q
 
-check: packages layout test
+check: netlists test
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
