@@ -31,8 +31,8 @@ plan, with the fix taken and the test or run that covers each one.
      - Transconductors at L = 0.2 um, node x kept small. The model is not built
        yet.
      - mixer prints the IF impedance with the LO running (zif_ohm, from probe
-       tones at 50 and 150 MHz); conversion_gain at slow_hot. The
-       model_agreement row is pending.
+       tones at 50 and 150 MHz); conversion_gain at slow_hot on the extracted
+       core. The model_agreement row is pending.
    * - R3
      - LO phases crossing at vdd/2 leave both switches of a half off for about
        70 ps per edge.
@@ -66,8 +66,10 @@ plan, with the fix taken and the test or run that covers each one.
      - blocks
      - mixer_mc finds each transconductor and load device by the nets on its
        drain and source, and fails unless each pattern matches one device.
-     - mixer_mc with 16 samples on the schematic. The extracted core is not
-       drawn yet.
+     - mixer_mc with 16 samples at slow on the extracted core in CI. Both
+       mixer benches now match every finger on the two nets in either order,
+       because Magic writes each finger apart and exchanges drain and source
+       on about half of them (tests/test_netlist.py).
    * - R8
      - An unrenamed mismatch section makes the nominal run repeat the sample.
      - blocks
@@ -78,15 +80,18 @@ plan, with the fix taken and the test or run that covers each one.
    * - R9
      - Fault reruns of 32 transients push a two-core CI run past its time.
      - time
-     - The CMFB swap is aimed at cmfb_phase_margin and startup. Faults are not
-       planted yet.
-     - pending until the faults come; a whole CI run on two cores is not
-       recorded yet.
+     - The CMFB swap is aimed at cmfb_phase_margin alone (four short reruns),
+       because the startup bench still settles under it.
+     - the faults check of signoff run. A whole CI run pinned to two cores is
+       not recorded.
    * - R10
      - A fault inside a drawn block changes nothing simulated.
      - blocks
-     - Faults go outside drawn schematics.
-     - pending with the faults.
+     - Faults go outside drawn schematics: the CMFB swap in the top level, the
+       crossed quad drains in the layout script. The bias slip comes with the
+       model.
+     - the faults check of signoff run on signoff/cosira.toml (CMFB swap,
+       cmfb_phase_margin) and signoff/cosira_quad.toml (crossed drains, lvs).
    * - Second review, case 1
      - A signed common-mode error of -55 mV passes a lone maximum of 40 mV, and
        so would a model gain error of -2 dB.
@@ -95,3 +100,48 @@ plan, with the fix taken and the test or run that covers each one.
        bench, when built, prints gain_error_db as an absolute value.
      - pytest (tests/test_mixer.py) checks a 55 mV error above and below the
        reference. The model bench is not built yet.
+
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every mixer, noise and slow-corner run started with a failed Newton
+       operating point and gmin stepping, some with a singular matrix at bias_n.
+     - margin
+     - Nodesets near the running point in every deck (doc/failures.rst).
+     - the logs of every bench hold no gmin stepping (signoff sim of mixer,
+       noise, match and cmfb_loop).
+   * - The wire loads of cosira_gm (cwx, cwin) vanish once it is drawn.
+     - margin
+     - Moved to the top level with the other wires between blocks. Drawn
+       blocks hold kit devices only.
+     - lvs of the three drawn cells.
+   * - The mixer bench read the quad and LO buffer currents by device name.
+     - blocks
+     - The mixer bench is a command that finds the devices by their nets and
+       fails unless each pattern matches (doc/failures.rst).
+     - mixer on the extracted core in CI.
+   * - benches/noise.sp was used by no bench.
+     - time
+     - Removed. The noise bench writes its decks itself.
+     - none needed.
+   * - A newcomer could not get from clone to results with make sim and make
+       check alone.
+     - time
+     - Every make target that simulates installs the Python packages first and
+       draws and extracts the core.
+     - .ci/run calls make check only.
+   * - The pending list had no row for the crossings, and a crashing fault
+       bench catches nothing.
+     - blocks
+     - The crossings are run and recorded in doc/corners.rst. The CMFB swap
+       prints a negative phase margin (doc/failures.rst).
+     - the faults check of signoff run.

@@ -6,37 +6,68 @@ RUN_TABLE is spec/table.md of a signoff run, for example build/signoff/cosira/sp
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 START = "<!-- results: written by doc/results_table.py -->"
 END = "<!-- end of results -->"
+CONFIG = Path("signoff/cosira.toml")
+
+# what each bench simulates or measures
+SOURCES = {"rules": "drawn GDS", "model": "model"}
+MIXED = "extracted core"
+
+
+def rows_by_about(path):
+    """{about: bench} of every row in the configuration and the files it includes."""
+    found, pending = {}, [path]
+    while pending:
+        config = tomllib.loads(pending.pop().read_text())
+        if "include" in config:
+            pending.append(Path(config["include"]))
+        for row in config.get("spec", []):
+            found[row["about"]] = row["figure"].split(".")[0]
+    return found
+
+
+def tagged(table, benches):
+    lines = table.splitlines()
+    if not lines or not lines[0].startswith("| Row |"):
+        raise ValueError("no signoff row table")
+    out = [lines[0] + " From |", lines[1] + "---|"]
+    for line in lines[2:]:
+        about = line.split("|")[1].strip()
+        if about not in benches:
+            raise ValueError(f"the run's row {about!r} is not in {CONFIG}")
+        out.append(line + f" {SOURCES.get(benches[about], MIXED)} |")
+    return "\n".join(out)
 
 
 def main(table_path, run):
-    table = Path(table_path).read_text().strip()
-    if not table.startswith("| Row |"):
-        sys.exit(f"{table_path} is no signoff row table")
+    table = tagged(Path(table_path).read_text().strip(), rows_by_about(CONFIG))
     block = "\n".join([
         START,
-        f"From {run}. Every figure comes from the schematic netlists of the blocks"
-        " (spice/*.spice, wire loads estimated) simulated in ngspice by the bench of its row;"
-        " the noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.",
+        f"From {run}. 'From' names what each figure was measured on. On the extracted core, the"
+        " drawn cells (cosira_gm, cosira_quad, cosira_cmfb) are simulated from Magic's extraction with"
+        " each device's fingers folded, and the load, bias, LO buffer and coils from their schematics"
+        " with estimated wire loads; signoff's status calls such a mixed netlist the schematic."
+        " The noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.",
         "",
         table,
         END,
     ])
     readme = Path("README.md")
     text = readme.read_text()
-    if START in text:
-        text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S)
-    elif "RESULTS_TABLE" in text:
-        text = text.replace("RESULTS_TABLE", block)
-    else:
+    if START not in text:
         sys.exit("README.md has no place for the results")
+    text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S)
     readme.write_text(text)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    try:
+        main(sys.argv[1], sys.argv[2])
+    except (OSError, ValueError, KeyError) as error:
+        sys.exit(f"results_table: {error}")

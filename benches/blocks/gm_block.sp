@@ -24,12 +24,10 @@ vx_n x_n 0 {vdd/2-0.08}
 
 .control
 op
-let in_ma = @n.xgm.xmn_p.nsg13_lv_nmos[ids]*1e3
-let ip_ma = @n.xgm.xmp_p.nsg13_lv_pmos[ids]*1e3
+let in_ma = i(l.xlsn_p.lcoil)*1e3
+let ip_ma = -i(l.xlsp_p.lcoil)*1e3
 let iq_ma = -i(vx_p)*1e3
 let vdref = v(xbias.dref)
-let marg_n = (v(x_p) - @n.xgm.xmn_p.nsg13_lv_nmos[vdss])*1e3
-let marg_p = (vdd - v(x_p) - abs(@n.xgm.xmp_p.nsg13_lv_pmos[vdss]))*1e3
 echo "in_ma = $&in_ma"
 echo "ip_ma = $&ip_ma"
 echo "iq_ma = $&iq_ma"
@@ -38,8 +36,6 @@ echo "x_v = $&v(x_p)"
 echo "bias_n_v = $&v(bias_n)"
 echo "bias_p_v = $&v(bias_p)"
 echo "bias_tail_v = $&v(bias_tail)"
-echo "sat_margin_n_mv = $&marg_n"
-echo "sat_margin_p_mv = $&marg_p"
 ac lin 1 900e6 900e6
 let vavail = 0.5
 let zin = 2*v(rf_p)/(-i(vrf))

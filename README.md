@@ -20,16 +20,16 @@ signal currents add.
                         +---- bias_tail --------------------------------> (tail)
 ```
 
-| Block | File | Contents |
-|---|---|---|
-| cosira_gm | spice/cosira_gm.spice | per half: Mn 60/0.2, Mp 74/0.2, cap_cmim couplings, gate capacitors, rppd gate feeds |
-| cosira_quad | spice/cosira_quad.spice | four NMOS switches 40/0.3 |
-| cosira_load | spice/cosira_load.spice | PMOS current sources 300/2, rsil sense resistors bridged by cap_cmim |
-| cosira_cmfb | spice/cosira_cmfb.spice | degenerated NMOS pair with PMOS mirror load, two tails |
-| cosira_bias | spice/cosira_bias.spice | references for both transconductor gates and the CMFB tail |
-| cosira_lobuf | spice/cosira_lobuf.spice | two self-biased inverter chains with a weak latch between them |
-| cosira_coil | spice/cosira_coil.spice | lumped coil with a Q of 10 at 900 MHz |
-| cosira | spice/cosira.spice | top level: the blocks and the six coils |
+| Block | File | Contents | Layout |
+|---|---|---|---|
+| cosira_gm | spice/cosira_gm.spice | per half: Mn 60/0.2, Mp 74/0.2, cap_cmim couplings, gate capacitors, rppd gate feeds | layout/gm.py, halves mirrored |
+| cosira_quad | spice/cosira_quad.spice | four NMOS switches 40/0.3 | layout/quad.py, common centroid with dummies |
+| cosira_load | spice/cosira_load.spice | PMOS current sources 300/2, rsil sense resistors bridged by cap_cmim | schematic |
+| cosira_cmfb | spice/cosira_cmfb.spice | degenerated NMOS pair with PMOS mirror load, two tails | layout/cmfb.py, interdigitated with dummies |
+| cosira_bias | spice/cosira_bias.spice | references for both transconductor gates and the CMFB tail | schematic |
+| cosira_lobuf | spice/cosira_lobuf.spice | two self-biased inverter chains with a weak latch between them | schematic |
+| cosira_coil | spice/cosira_coil.spice | lumped coil with a Q of 10 at 900 MHz | never drawn |
+| cosira | spice/cosira.spice | top level: the blocks, the six coils and the estimated wires between blocks | |
 
 ## Results
 
@@ -58,21 +58,25 @@ From the run `bash .ci/run` (make check, then `signoff run signoff/cosira.toml`)
 
 ## Use
 
-Set up the Python packages once, then run the main job, the mismatch benches or
-everything that CI runs:
-
 ```
-python3 -m pip install numpy scipy scikit-rf matplotlib pytest
 make sim CORNER=slow VDD=1.08 TEMP=-20
-make mc SEED=7
 make check
 ```
 
-`make sim` runs conversion gain and LO feedthrough (mixer), the noise estimate
-(noise) and the input match (match) at one corner, with supply and temperature
-overridden where given. `make blocks CORNER=...` runs the block benches.
-`make check` runs the pytest cases of the measurement package, then `signoff run`
-on each configuration in signoff/, and prints signoff/pending.
+Every target that simulates first installs the Python packages (numpy, scipy,
+scikit-rf, matplotlib, pytest and klayout, from PyPI), draws the core and extracts
+it, so these two commands take a fresh clone to results.
+
+| Target | What it does |
+|---|---|
+| make sim | conversion gain and LO feedthrough (mixer), the noise estimate (noise) and the input match (match) at one corner, supply and temperature overridden where given |
+| make mc SEED=7 | the mismatch bench at slow, 16 samples drawn from the seed |
+| make budget | the error budget by block (doc/budget.rst) |
+| make layout | draws cosira_gm, cosira_quad and cosira_cmfb into build/gds |
+| make netlists | Magic's extraction of the three cells, and the folded netlists that the mixer benches simulate |
+| make extract | DRC, LVS and the block row of each drawn cell, then mixer, noise and match at CORNER on the extracted core |
+| make blocks CORNER=... | the block benches |
+| make check | what CI runs: the pytest cases, then `signoff run` on each configuration in signoff/, then signoff/pending |
 
 The project needs `signoff`, its sign-off command, together with ngspice and the
 IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed
@@ -81,14 +85,24 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list
 
 ## Benches
 
-Benches are under benches/. mixer and startup are plain decks with a Python step
-after them. mixer_mc, noise, match and cmfb_loop are commands, because each runs
-more than one deck: mixer_mc runs the mixer under the sample's models and again
-under the same header with every mismatch section renamed to its nominal one,
-and the static benches first find an operating point with the LO buffer pushed
-into each of its two states. Each bench `.include`s the top level
-(spice/cosira.spice); signoff/cosira.toml lists the leaf blocks. The measurement
-code is the package in python/cosira_meas, with its tests in tests/.
+Benches are under benches/. startup is a plain deck with a Python step after it.
+mixer, mixer_mc, noise, match and cmfb_loop are commands. mixer and mixer_mc run
+the deck benches/mixer.sp with probes on every finger of the quad, the LO buffer,
+the transconductors and the loads, found by the nets on their drain and source,
+because the extracted cells rename their devices. mixer_mc runs it under the
+sample's models and again under the same header with every mismatch section
+renamed to its nominal one. The static benches first find an operating point with
+the LO buffer pushed into each of its two states. Every deck starts its operating
+point from nodesets near the running point, so Newton converges without gmin
+stepping. Each bench `.include`s the top level (spice/cosira.spice);
+signoff/cosira.toml lists the leaf blocks and gives the drawn ones their layout and
+folded extraction. rules measures LU.b and the wide-metal spacing rules on the
+drawn GDS. The measurement code is the package in python/cosira_meas, with its
+tests in tests/. The planted faults are patches in tests/faults/.
+
+The block configurations signoff/cosira_gm.toml, signoff/cosira_quad.toml and
+signoff/cosira_cmfb.toml run DRC, LVS and one operating-point bench of the block
+alone (benches/blocks/gm_op.sp, quad_op.sp, cmfb_op.sp) on Magic's netlist.
 
 The noise figure is an estimate from .noise with the LO held in each static
 state, because ngspice has no periodic noise analysis and its devices are silent
@@ -96,6 +110,8 @@ in a transient.
 
 ## Documents
 
-- doc/budget.rst: the budgets as the design stands.
+- doc/budget.rst: the budgets as the design stands, and the error budget by block.
+- doc/corners.rst: the crossings of the supply, temperature and passive ranges.
+- doc/layout.rst: the drawn cells, their checks and their extraction.
 - doc/design_review.rst: the review findings and what covers each.
 - doc/failures.rst: design failures met, with cause and fix.
