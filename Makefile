@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 CORE := cosira_gm cosira_quad cosira_cmfb
 
-.PHONY: packages layout netlists extract sim mc blocks test check
+.PHONY: packages layout netlists extract sim mc budget blocks test check
 
 packages:
 	python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -45,6 +45,12 @@ sim: netlists
 # mismatch benches at the headroom corner; SEED draws another set of samples
 mc: netlists
 	signoff sim $(CONFIG) mixer_mc --corner slow --seed $(SEED) --samples $(SAMPLES)
+
+# error budget by block: gain and noise at typical, mismatch shares at slow over four samples
+budget: netlists
+	signoff sim $(CONFIG) budget --corner typical --samples 0
+	signoff sim $(CONFIG) budget_mc --corner slow --samples 4
+	python3 benches/budget_table.py build/signoff/cosira.sim.budget build/signoff/cosira.sim.budget_mc
 
 blocks: netlists
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER) $(AT) --samples 0

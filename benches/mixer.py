@@ -7,9 +7,13 @@ import transient
 
 
 def main():
-    found, _ = transient.run("mixer", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    found = transient.run("mixer", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], saturation=True)
+    least = found.pop("margins")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    for device, margin in least.items():
+        print(f"sat_margin_{device}_mv = {margin * 1e3:.6g}")
+    print(f"sat_margin_mv = {min(least.values()) * 1e3:.6g}")
 
 
 if __name__ == "__main__":

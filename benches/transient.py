@@ -11,6 +11,17 @@ FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 TEMPLATE = ROOT / "benches/mixer.sp"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
+# transconductors and loads, found by the nets on their drain and source
+SATURATED = {
+    "gm_n_p": ("xgm", "cosira_gm", NMOS, "x_p", "sn_p"),
+    "gm_n_n": ("xgm", "cosira_gm", NMOS, "x_n", "sn_n"),
+    "gm_p_p": ("xgm", "cosira_gm", PMOS, "x_p", "sp_p"),
+    "gm_p_n": ("xgm", "cosira_gm", PMOS, "x_n", "sp_n"),
+    "load_p": ("xload", "cosira_load", PMOS, "if_p", "vdd"),
+    "load_n": ("xload", "cosira_load", PMOS, "if_n", "vdd"),
+}
+MARGIN = re.compile(r"(?m)^margin (\w+) (\d+) = (\S+)$")
+
 
 def path(instance, device, model):
     return f"@n.xdut.{instance}.{device}.n{model}"
@@ -27,6 +38,33 @@ def currents(text):
         raise ValueError("no pmos of cosira_lobuf has its source on vdd")
     sums["lobuf"] = [path("xlobuf", device, PMOS) for device in buffer]
     return sums
+
+
+def saturated(text):
+    """{device: [probe paths of its fingers]} of the transconductors and loads."""
+    return {device: [path(instance, name, model) for name in netlist.find_fingers(text, cell, model, drain, source)]
+            for device, (instance, cell, model, drain, source) in SATURATED.items()}
+
+
+def margin_lines(probes):
+    """ngspice lines that echo each finger's least vds over vdsat in the saved window."""
+    lines = []
+    for device, paths in probes.items():
+        for index, probe in enumerate(paths):
+            lines.append(f"let margin_{index} = vecmin(abs({probe}[vds]) - abs({probe}[vdss]))")
+            lines.append(f'echo "margin {device} {index} = $&margin_{index}"')
+    return "\n".join(lines) + "\n"
+
+
+def margins(log, probes):
+    """{device: least margin in V over its fingers}; ValueError unless every finger printed one."""
+    found = {}
+    for device, index, value in MARGIN.findall(log):
+        found.setdefault(device, {})[int(index)] = float(value)
+    for device, paths in probes.items():
+        if sorted(found.get(device, {})) != list(range(len(paths))):
+            raise ValueError(f"the run printed no margin for some fingers of {device}")
+    return {device: min(values.values()) for device, values in found.items()}
 
 
 def deck(title, header, netlist_path, name, extra_saves=(), extra_lines=""):
@@ -47,9 +85,16 @@ def deck(title, header, netlist_path, name, extra_saves=(), extra_lines=""):
     return f"{title}\n{text}"
 
 
-def run(name, header, netlist_path, title="cosira mixer", extra_saves=(), extra_lines=""):
-    """Run the mixer deck; returns its figures and its log."""
+def run(name, header, netlist_path, title="cosira mixer", saturation=False):
+    """Run the mixer deck; returns its figures, with the least saturation margin of each
+    transconductor and load in V under "margins" where saturation is asked for."""
     source = TEMPLATE.read_text()
-    log = spice.simulate(FOLDER, name, deck(title, header, netlist_path, name, extra_saves, extra_lines))
+    probes = saturated(Path(netlist_path).read_text()) if saturation else {}
+    saves = [f"{probe}[{part}]" for paths in probes.values() for probe in paths for part in ("vds", "vdss")]
+    lines = margin_lines(probes) if probes else ""
+    log = spice.simulate(FOLDER, name, deck(title, header, netlist_path, name, saves, lines))
     data = waveform.read_wrdata(FOLDER / f"{name}.dat", mixer.NAMES)
-    return mixer.figures(data, mixer.deck_parameter(source, "vrf_pk"), mixer.deck_parameter(source, "iz_pk")), log
+    found = mixer.figures(data, mixer.deck_parameter(source, "vrf_pk"), mixer.deck_parameter(source, "iz_pk"))
+    if probes:
+        found["margins"] = margins(log, probes)
+    return found

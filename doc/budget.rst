@@ -95,3 +95,270 @@ CPU
 
 A mixer transient (300 ns, 5 ps steps) takes about 42 s of one core at typical.
 A mixer_mc sample runs two such transients.
+
+Error budget by block
+---------------------
+
+``make budget`` prints the table below. Gain and noise come from the budget bench at
+typical on one mismatch-free run. LO at the IF, output common mode and gain shift come
+from the budget_mc bench at slow, over four mismatch samples with the seeds that signoff
+gives (1 to 4). The Run column names the corner or sample of each measured value.
+
+Gain is split at node x and at the IF port. The transconductor's share is the
+differential RF current into node x per volt available at 900 MHz, in dB re 1 mS,
+taken from .ac with the LO held in each static state (the larger of the two). The
+load's share is the IF impedance of the mixer transient's probe tones, in dB re
+1 kohm. The quad's share is what remains of the measured conversion gain, so it holds
+the commutation and the current lost at node x. The allotments are the factors of the
+gain budget (2.0 x 0.89 x 20 mS, then 0.84 x 0.30, then 0.75 kohm).
+
+Noise is the noise bench's F - 1, split by the block of each .noise device and
+weighted as the noise bench weights it, so the shares add up to its figure. Coils are
+one block. The gate bias resistors sit in cosira_gm, so the transconductor gets both
+of their lines (1.2 + 0.2). The line for loads, sense resistors and CMFB amplifier
+(0.8) is split into 0.6 for the load, 0.1 for the CMFB amplifier and 0.05 each for
+the bias and LO buffer, which have no line of their own.
+
+Each mismatch run sets mm_ok=0 on every kit device outside one block, and a reference
+run sets it on every device. The shifts of common mode and gain are taken against that
+reference. The row "no mismatch" is the reference's own common-mode error, against the
+static error of the mismatch budget. The totals come from the sample itself with every
+device mismatched. LO at the IF is allotted in power, half to the quad and halving from
+there, so the shares add up to -36 dBm. The 12 mV of common-mode offset and the 0.3 dB
+of gain shift are allotted linearly.
+
+Note that mm_ok=0 does not give the nominal value on rsil and rppd. The kit's mismatch
+section then sets each resistor one standard deviation off, the same way in every
+sample. A run of sample 1 under the nominal header differs from the reference by under
+0.001 dB in gain, 0.001 mV in common mode and 0.01 dB in LO at the IF, so the
+reference stands in for the mismatch-free run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Quantity
+     - Allotted
+     - Measured
+     - Status
+     - Run
+   * - gm
+     - gain, dB
+     - 31.03
+     - 32.86
+     - above plan
+     - typical
+   * - quad
+     - gain, dB
+     - -11.97
+     - -10.82
+     - above plan
+     - typical
+   * - load
+     - gain, dB
+     - -2.499
+     - -5.609
+     - below plan
+     - typical
+   * - coil
+     - noise, F - 1
+     - 0.3
+     - 0.4202
+     - over
+     - typical
+   * - gm
+     - noise, F - 1
+     - 1.4
+     - 0.8597
+     - within
+     - typical
+   * - quad
+     - noise, F - 1
+     - 0.7
+     - 0.01321
+     - within
+     - typical
+   * - load
+     - noise, F - 1
+     - 0.6
+     - 0.3944
+     - within
+     - typical
+   * - cmfb
+     - noise, F - 1
+     - 0.1
+     - 2.242e-12
+     - within
+     - typical
+   * - bias
+     - noise, F - 1
+     - 0.05
+     - 2.805e-13
+     - within
+     - typical
+   * - lobuf
+     - noise, F - 1
+     - 0.05
+     - 2.572e-07
+     - within
+     - typical
+   * - quad
+     - LO at IF, dBm
+     - -39
+     - -79.53
+     - within
+     - slow sample 2
+   * - lobuf
+     - LO at IF, dBm
+     - -42
+     - -85.86
+     - within
+     - slow sample 3
+   * - gm
+     - LO at IF, dBm
+     - -45
+     - -56.94
+     - within
+     - slow sample 4
+   * - load
+     - LO at IF, dBm
+     - -48
+     - -88.51
+     - within
+     - slow sample 2
+   * - cmfb
+     - LO at IF, dBm
+     - -51
+     - -88.51
+     - within
+     - slow sample 2
+   * - bias
+     - LO at IF, dBm
+     - -51
+     - -88.5
+     - within
+     - slow sample 1
+   * - cmfb
+     - cm error, mV
+     - 8
+     - 3.877
+     - within
+     - slow sample 4
+   * - load
+     - cm error, mV
+     - 2
+     - 0.006208
+     - within
+     - slow sample 1
+   * - bias
+     - cm error, mV
+     - 1
+     - 0.4613
+     - within
+     - slow sample 4
+   * - gm
+     - cm error, mV
+     - 0.5
+     - 0.2618
+     - within
+     - slow sample 3
+   * - quad
+     - cm error, mV
+     - 0.25
+     - 0.007599
+     - within
+     - slow sample 1
+   * - lobuf
+     - cm error, mV
+     - 0.25
+     - 0.004371
+     - within
+     - slow sample 3
+   * - no mismatch
+     - cm error, mV
+     - 10
+     - 1.576
+     - within
+     - slow sample 1
+   * - bias
+     - gain shift, dB
+     - 0.1
+     - 0.1567
+     - over
+     - slow sample 4
+   * - gm
+     - gain shift, dB
+     - 0.08
+     - 0.06149
+     - within
+     - slow sample 2
+   * - quad
+     - gain shift, dB
+     - 0.04
+     - 0.02523
+     - within
+     - slow sample 1
+   * - load
+     - gain shift, dB
+     - 0.04
+     - 0.0002836
+     - within
+     - slow sample 3
+   * - cmfb
+     - gain shift, dB
+     - 0.02
+     - 0.08299
+     - over
+     - slow sample 4
+   * - lobuf
+     - gain shift, dB
+     - 0.02
+     - 0.0402
+     - over
+     - slow sample 3
+   * - total
+     - gain, dB
+     - 16.56
+     - 16.43
+     - below plan
+     - typical
+   * - total
+     - noise, F - 1
+     - 3.2
+     - 1.687
+     - within
+     - typical
+   * - total
+     - LO at IF, dBm
+     - -35.98
+     - -57.1
+     - within
+     - slow sample 4
+   * - total
+     - cm error, mV
+     - 22
+     - 4.661
+     - within
+     - slow sample 2
+   * - total
+     - gain shift, dB
+     - 0.3
+     - 0.2226
+     - within
+     - slow sample 2
+
+The table came from these commands, on the folded extraction of the drawn cells and the
+schematics of the others::
+
+   signoff sim signoff/cosira.toml budget --corner typical --samples 0
+   signoff sim signoff/cosira.toml budget_mc --corner slow --samples 4
+   python3 benches/budget_table.py
+
+The two benches were run from a copy of the configuration with both entries added
+(benches/budget/cosira_budget.toml), whose folders are
+build/signoff/cosira_budget.sim.budget and build/signoff/cosira_budget.sim.budget_mc.
+
+The gain shift of the bias, CMFB and LO buffer is over its allotment while the total
+is within it. The coil loss is over its allotment, which the transconductor's and the
+quad's lower noise cover. LO at the IF comes mostly from the
+transconductor's mismatch, and the quad's own share is more than 20 dB below it.
