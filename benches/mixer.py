@@ -11,9 +11,7 @@ def main():
     least = found.pop("margins")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    for device, margin in least.items():
-        print(f"sat_margin_{device}_mv = {margin * 1e3:.6g}")
-    print(f"sat_margin_mv = {min(least.values()) * 1e3:.6g}")
+    transient.print_margins(least)
 
 
 if __name__ == "__main__":

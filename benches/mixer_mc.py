@@ -18,7 +18,6 @@ def main():
 
     sample = transient.run("sample", sample_header, netlist_path, "cosira mixer, mismatch sample", saturation=True)
     nominal = transient.run("nominal", nominal_path, netlist_path, "cosira mixer, mismatch-free")
-    least = sample["margins"]
 
     print(f"cm_error_mv = {sample['cm_error_mv']:.6g}")
     print(f"gain_db = {sample['gain_db']:.6g}")
@@ -27,9 +26,7 @@ def main():
     print(f"lo_if_dbm = {sample['lo_if_dbm']:.6g}")
     print(f"iq_p_ma = {sample['iq_p_ma']:.6g}")
     print(f"iq_n_ma = {sample['iq_n_ma']:.6g}")
-    for device, margin in least.items():
-        print(f"sat_margin_{device}_mv = {margin * 1e3:.6g}")
-    print(f"sat_margin_mv = {min(least.values()) * 1e3:.6g}")
+    transient.print_margins(sample["margins"])
 
 
 if __name__ == "__main__":

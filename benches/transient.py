@@ -67,6 +67,13 @@ def margins(log, probes):
     return {device: min(values.values()) for device, values in found.items()}
 
 
+def print_margins(least):
+    """Print each device's least saturation margin and the least of all, in mV."""
+    for device, margin in least.items():
+        print(f"sat_margin_{device}_mv = {margin * 1e3:.6g}")
+    print(f"sat_margin_mv = {min(least.values()) * 1e3:.6g}")
+
+
 def deck(title, header, netlist_path, name, extra_saves=(), extra_lines=""):
     """The mixer deck under header and netlist, writing name.dat with the columns of mixer.NAMES."""
     sums = currents(Path(netlist_path).read_text())

@@ -78,8 +78,8 @@ it, so these two commands take a fresh clone to results.
 | make blocks CORNER=... | the block benches |
 | make check | what CI runs: the pytest cases, then `signoff run` on each configuration in signoff/, then signoff/pending |
 
-The project needs `signoff`, its sign-off command, together with ngspice and the
-IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed
+The project needs `signoff`, its sign-off command, together with ngspice, KLayout
+(with its Python module), Magic, netgen and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list
 (signoff/pending). No package named by the specification had to be replaced.
 
@@ -98,7 +98,15 @@ stepping. Each bench `.include`s the top level (spice/cosira.spice);
 signoff/cosira.toml lists the leaf blocks and gives the drawn ones their layout and
 folded extraction. rules measures LU.b and the wide-metal spacing rules on the
 drawn GDS. The measurement code is the package in python/cosira_meas, with its
-tests in tests/. The planted faults are patches in tests/faults/.
+tests in tests/.
+
+The planted faults are patches in tests/faults/, applied by signoff to a copy of
+the project.
+
+| Fault | Where | Caught by |
+|---|---|---|
+| cmfb_swap | CMFB sense and reference inputs swapped in spice/cosira.spice | cmfb_phase_margin, which goes negative |
+| quad_drains | drains of m1 and m2 crossed in layout/quad.py | lvs of cosira_quad |
 
 The block configurations signoff/cosira_gm.toml, signoff/cosira_quad.toml and
 signoff/cosira_cmfb.toml run DRC, LVS and one operating-point bench of the block
