@@ -2,9 +2,11 @@ Budgets
 =======
 
 The budgets below are those of the design as it now stands. Every figure named
-here was printed by ``signoff sim signoff/cosira.toml BENCH --corner CORNER`` on
-the schematic netlists, with the bench and corner given beside it, or by the
-signoff run named in the README's table of results.
+here was printed by ``signoff sim signoff/cosira.toml BENCH --corner CORNER``
+with the bench and corner given beside it, or by the run ``bash .ci/run`` on a
+fresh clone of commit 38ae94b that the README's table of results names. Both
+simulate the drawn cells from their folded extraction and the other blocks from
+their schematics.
 
 Power
 -----
@@ -16,16 +18,17 @@ Power
      - Design current (typical, 1.2 V)
      - Note
    * - Transconductor, two halves
-     - In 1.96 mA, Ip 1.33 mA (gm_block, typical); quad 0.64 mA per half (mixer, typical)
+     - In 1.96 mA, Ip 1.33 mA (gm_block, typical); quad 0.64 mA per half (mixer, typical, CI run)
      - Only In is drawn from the supply through the quad and loads; Ip comes from vdd directly.
    * - LO buffer, both chains
-     - 0.77 mA (lobuf_ma, mixer, typical)
+     - 0.75 mA (lobuf_ma, mixer, typical, CI run)
      - Below the 1.5 mA allotted, because the quad gates draw less charge than 0.4 pF at full swing.
    * - CMFB amplifier, bias mirrors, iref
      - 0.27 mA
      - iref 50 uA, NMOS-to-PMOS reference 150 uA, tail reference 20 uA, CMFB tails 40 uA.
 
-The measured total is power_mw of the mixer bench, against 9 mW at typical.
+The measured total is power_mw of the mixer bench, 5.92 mW at typical in the CI
+run, against 9 mW.
 
 Transconductor bias
 -------------------
@@ -53,26 +56,31 @@ Headroom at slow (1.08 V, -20 C)
    * - Output common mode
      - 0.54 V
      - vcm_ref, held by the CMFB loop
+   * - Quad switch on, VDS at 0.6 mA
+     - at most 0.1 V
+     - 97.9 mV (switch_drop of cosira_quad's configuration, CI run)
    * - Node x, minimum over the LO period
      - at least 0.40 V
-     - x_min_v of the mixer bench
+     - 0.402 V (x_min_v of the mixer bench, CI run)
    * - LO crossing
      - at least v(x) + Vth + 50 mV
-     - lo_cross_v of the mixer bench
+     - 1.00 V (lo_cross_v of the mixer bench, CI run)
    * - Saturation margin of transconductors and loads
      - 100 mV allotted, 0 mV limit
-     - sat_margin_mv of mixer_mc, least over 16 samples
+     - 183.9 mV, least over 16 samples (sat_margin_mv of mixer_mc, CI run);
+       158.8 mV mismatch-free at slow_hot (mixer, CI run)
 
 Gain
 ----
 
 The input network uses Lg = 20 nH, Ls = 4.5 nH (NMOS) and 9 nH (PMOS), 3.6 pF
 couplings and 0.8 pF across each gate. The transconductor block bench gives an
-RF current into node x of 44.7 mS per volt of available source voltage at
-typical with S11 of -25.6 dB (signoff sim gm_block, typical, x held at
-vdd/2 - 80 mV), against the plan's 2.0 x 0.89 x 20 mS = 35.6 mS. The IF impedance
-with the LO running is lower than planned (zif_ohm near 0.5 kohm at typical
-against 0.75 kohm), so the conversion gain lands near the plan's 16.6 dB.
+RF current into node x of 44.0 mS per volt of available source voltage at
+typical with S11 of -24.1 dB (signoff sim gm_block, typical, x held at
+vdd/2 - 80 mV, extracted transconductor), against the plan's
+2.0 x 0.89 x 20 mS = 35.6 mS. The IF impedance with the LO running is lower than
+planned (zif_ohm 524 ohm at typical in the CI run, against 0.75 kohm), so the
+conversion gain lands at 16.4 dB, near the plan's 16.6 dB.
 
 Noise
 -----
@@ -93,8 +101,12 @@ LO feedthrough and the saturation margin in every sample.
 CPU
 ---
 
-A mixer transient (300 ns, 5 ps steps) takes about 42 s of one core at typical.
-A mixer_mc sample runs two such transients.
+A mixer transient (300 ns, 5 ps steps) at typical takes 49 s of one core on the
+folded extraction of the drawn cells and 273 s on Magic's netlists with one
+instance per finger (signoff sim mixer, typical, wall time of a single run), against
+the 2 minutes of the CPU budget. A mixer_mc sample runs two such transients. The
+whole of ``bash .ci/run`` took 399 s on 8 cores. A run pinned to two cores is not
+recorded.
 
 Error budget by block
 ---------------------

@@ -37,14 +37,14 @@ plan, with the fix taken and the test or run that covers each one.
      - LO phases crossing at vdd/2 leave both switches of a half off for about
        70 ps per edge.
      - margin
-     - Skewed final inverters put the crossing at 0.99 V at slow (lo_cross_v, signoff sim mixer, slow, schematic).
+     - Skewed final inverters put the crossing at 1.00 V at slow, 0.60 V above the least node-x voltage (lo_cross_v and x_min_v of the mixer, CI run of commit 38ae94b, extracted core).
      - mixer prints lo_cross_v and x_min_v; the saturation margin in mixer_mc is
        a minimum over the settled transient.
    * - R4
      - At slow a switch cannot carry current back from x, so the RF current
        clips at the quad current.
      - blocks
-     - Quad current of 0.61 to 0.66 mA per half over the corners (iq_p_ma, signoff sim mixer at each corner, schematic).
+     - Quad current of 0.61 to 0.66 mA per half over the corners (iq_p_ma of the mixer, CI run of commit 38ae94b, extracted core).
      - mixer prints the quad current per half, and the project's quad_current
        row holds it at three times the two-tone peak signal current at every
        corner. The model's current floor and make twotone are not built yet.
@@ -59,13 +59,14 @@ plan, with the fix taken and the test or run that covers each one.
    * - R6
      - The LO buffer budget was too small for the quad gates.
      - margin
-     - Buffer budget 1.5 mA; the buffer draws 0.64 to 0.91 mA (lobuf_ma, signoff sim mixer at each corner, schematic).
+     - Buffer budget 1.5 mA; the buffer draws 0.63 to 0.89 mA (lobuf_ma of the mixer, CI run of commit 38ae94b, extracted core).
      - mixer prints lobuf_ma beside power_mw.
    * - R7
      - A probe by device name fails on a renumbered extracted netlist.
      - blocks
-     - mixer_mc finds each transconductor and load device by the nets on its
-       drain and source, and fails unless each pattern matches one device.
+     - mixer and mixer_mc find each transconductor, load and switch by the nets
+       on its drain and source, and fail unless each pattern matches at least
+       one device.
      - mixer_mc with 16 samples at slow on the extracted core in CI. Both
        mixer benches now match every finger on the two nets in either order,
        because Magic writes each finger apart and exchanges drain and source

@@ -86,9 +86,37 @@ extracted netlist.
      - at least 0.42 mA
      - three times the two-tone peak signal current of 0.14 mA
 
-The figures of the last run are in the table of results in the README. The
-switch drop at slow is close to its bound, because the output common mode of
-0.54 V leaves the switch a gate drive of only 0.64 V there.
+The run ``bash .ci/run`` on a fresh clone of commit 38ae94b gave zero DRC
+violations and an LVS match on each cell, and these rows on Magic's netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typical
+     - slow
+     - slow_hot
+     - fast
+   * - switch_drop (mV)
+     - 58.6
+     - 97.9
+     - 97.9
+     - 36.1
+   * - static_error (mV)
+     - 0.21
+     - 0.41
+     - 0.35
+     - 0.50
+   * - quad_current (mA)
+     - 0.645
+     - 0.579
+     - 0.599
+     - 0.687
+
+The switch drop at slow is close to its bound, because the output common mode of
+0.54 V leaves the switch a gate drive of only 0.64 V there. Areas are 17394 um2
+(cosira_gm), 471 um2 (cosira_quad) and 1413 um2 (cosira_cmfb), and pex finds
+about 350 fF, 52 fF and 101 fF of wiring capacitance in them.
 
 The specification's own measure of LU.b and of the wide-metal spacing rules is
 ``benches/rules.py`` (package code in ``python/cosira_meas/rules.py``), run as the

@@ -34,26 +34,29 @@ signal currents add.
 ## Results
 
 <!-- results: written by doc/results_table.py -->
-From the run `bash .ci/run` (make check, then `signoff run signoff/cosira.toml`) on a fresh clone of commit 0a5c2f5, at the corners typical, slow, slow_hot and fast of signoff/corners.limits.toml, with 16 mismatch samples at slow; verdict SIGNOFF OPEN with the two model rows pending. Every figure comes from the schematic netlists of the blocks (spice/*.spice, wire loads estimated) simulated in ngspice by the bench of its row; the noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.
+From the run `bash .ci/run` (make check: the core drawn and extracted, pytest, then `signoff run` on each configuration in signoff/) on a fresh clone of commit 38ae94b, at the corners typical, slow, slow_hot and fast of signoff/corners.limits.toml, with 16 mismatch samples at slow; verdict SIGNOFF OPEN with the two model rows pending. 'From' names what each figure was measured on. On the extracted core, the drawn cells (cosira_gm, cosira_quad, cosira_cmfb) are simulated from Magic's extraction with each device's fingers folded, and the load, bias, LO buffer and coils from their schematics with estimated wire loads; signoff's status calls such a mixed netlist the schematic. The noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Conversion gain, differential IF over available RF voltage | at least 12 | 15.319 | dB | slow_hot | 15.319 | 17.332 | met on the schematic |
-| DSB noise figure, estimate from .noise | at most 12 | 5.0095 | dB | slow_hot | 3.74 | 5.0095 | met on the schematic |
-| Output common mode from reference, LO running, every mismatch sample | at most 40 | 6.103 | mV | slow sample 5 | 0.090324 | 6.103 | met on the schematic |
-| Conversion gain shift from the mismatch-free value, every mismatch sample | at most 1 | 0.36147 | dB | slow sample 4 | 0.011672 | 0.36147 | met on the schematic |
-| LO at the IF output, differential, worst mismatch sample | at most -30 | -44.663 | dBm | slow sample 14 | -74.117 | -44.663 | met on the schematic |
-| IIP3, two-tone at 899.5 and 900.5 MHz, model | at least -15 |  | dBm |  |  |  | not measured |
-| Power from the supply, LO buffer included | at most 9 | 5.9344 | mW | typical | 5.9344 | 5.9344 | met on the schematic |
-| Differential S11 at 900 MHz | at most -10 | -11.717 | dB | slow_hot | -17.841 | -11.717 | met on the schematic (stretch) |
-| DSB noise figure estimate at typical | at most 9 | 4.2571 | dB | typical | 4.2571 | 4.2571 | met on the schematic (stretch) |
-| Conversion gain at the typical corner alone | at least 12 | 16.236 | dB | typical | 16.236 | 16.236 | met on the schematic |
-| Common-mode feedback loop phase margin | at least 45 | 57.044 | deg | slow | 57.044 | 70.934 | met on the schematic |
-| From supply ramp to LO buffer swinging and output common mode settled | at most 500 | 427 | ns | slow | 306 | 427 | met on the schematic |
-| Model against transistors, conversion gain | at most 0.5 |  | dB |  |  |  | not measured |
-| Quad current per half over the two-tone peak signal current | at least 3 | 3.346 |  | fast | 3.346 | 5.0242 | met on the schematic |
-| LO swing at the quad gates, share of the supply | at least 90 | 104.81 | % | fast | 104.81 | 107.97 | met on the schematic |
-| Saturation margin of transconductors and loads, minimum over the transient, every mismatch sample | at least 0 | 181.7 | mV | slow sample 1 | 181.7 | 206.69 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Conversion gain, differential IF over available RF voltage | at least 12 | 15.409 | dB | slow_hot | 15.409 | 17.45 | met on the schematic | extracted core |
+| DSB noise figure, estimate from .noise | at most 12 | 5.0628 | dB | slow_hot | 3.7599 | 5.0628 | met on the schematic | extracted core |
+| Output common mode from reference, LO running, every mismatch sample | at most 40 | 5.7247 | mV | slow sample 12 | 0.17201 | 5.7247 | met on the schematic | extracted core |
+| Conversion gain shift from the mismatch-free value, every mismatch sample | at most 1 | 0.3273 | dB | slow sample 13 | 0.0092341 | 0.3273 | met on the schematic | extracted core |
+| LO at the IF output, differential, worst mismatch sample | at most -30 | -45.755 | dBm | slow sample 9 | -83.967 | -45.755 | met on the schematic | extracted core |
+| IIP3, two-tone at 899.5 and 900.5 MHz, model | at least -15 |  | dBm |  |  |  | not measured | model |
+| Power from the supply, LO buffer included | at most 9 | 5.9196 | mW | typical | 5.9196 | 5.9196 | met on the schematic | extracted core |
+| Differential S11 at 900 MHz | at most -10 | -11.702 | dB | slow_hot | -20.049 | -11.702 | met on the schematic (stretch) | extracted core |
+| DSB noise figure estimate at typical | at most 9 | 4.2935 | dB | typical | 4.2935 | 4.2935 | met on the schematic (stretch) | extracted core |
+| Conversion gain at the typical corner alone | at least 12 | 16.429 | dB | typical | 16.429 | 16.429 | met on the schematic | extracted core |
+| Common-mode feedback loop phase margin | at least 45 | 56.915 | deg | slow | 56.915 | 71.038 | met on the schematic | extracted core |
+| From supply ramp to LO buffer swinging and output common mode settled | at most 500 | 431 | ns | slow | 313 | 431 | met on the schematic | extracted core |
+| Model against transistors, conversion gain | at most 0.5 |  | dB |  |  |  | not measured | model |
+| Quad current per half over the two-tone peak signal current | at least 3 | 3.2767 |  | fast | 3.2767 | 4.9465 | met on the schematic | extracted core |
+| LO swing at the quad gates, share of the supply | at least 90 | 105 | % | fast | 105 | 108.62 | met on the schematic | extracted core |
+| Saturation margin of transconductors and loads, minimum over the transient, mismatch-free | at least 0 | 158.76 | mV | slow_hot | 158.76 | 377.66 | met on the schematic | extracted core |
+| Saturation margin of transconductors and loads, minimum over the transient, every mismatch sample | at least 0 | 183.88 | mV | slow sample 3 | 183.88 | 209.7 | met on the schematic | extracted core |
+| N+ areas outside NWell with a part further than 20 um from a substrate tie (LU.b), drawn cells | at most 0 | 0 |  | typical | 0 | 0 | met | drawn GDS |
+| Spaces below the wide-line rules of Metal1 to Metal5 and TopMetal2, drawn cells | at most 0 | 0 |  | typical | 0 | 0 | met | drawn GDS |
 <!-- end of results -->
 
 ## Use
