@@ -1,4 +1,4 @@
-"""The mixer transient deck with its device probes, shared by the mixer and mixer_mc benches."""
+"""The mixer transient deck with its device probes, shared by the mixer, mixer_mc and budget benches."""
 
 import os
 import re
