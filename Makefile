@@ -1,6 +1,5 @@
 CONFIG := signoff/cosira.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := signoff/cosira_gm.toml signoff/cosira_quad.toml signoff/cosira_cmfb.toml
 CORNER ?= typical
 VDD ?=
 TEMP ?=
@@ -14,6 +13,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)/python
 
 CORE := cosira_gm cosira_quad cosira_cmfb
+DRAWN := $(CORE:%=signoff/%.toml)
 
 .PHONY: packages layout netlists extract sim mc budget blocks test check
 

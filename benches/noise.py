@@ -103,17 +103,22 @@ def transfer(path, frequency):
     return abs(at(vectors["frequency"].real, vectors[name], frequency))
 
 
-def main():
+def measure(title, extra_control=""):
+    """The settling run, both static lo states and the switch noise in transition.
+
+    extra_control holds more control lines for each state's deck, formatted with its
+    name, and runs after the noise bench's own.
+    """
     settled = static.settle()
-    print(f"x_mean_v = {settled['x_mean']:.6g}")
 
     states = []
     for name in static.STATES:
-        circuit = (static.STIMULUS + STATIC).format(**static.fill(f"noise, state {name}"))
-        state = static.run_state(name, circuit, CONTROL.format(name=name), settled["x_mean"])[1]
+        circuit = (static.STIMULUS + STATIC).format(**static.fill(f"{title}, state {name}"))
+        control = CONTROL.format(name=name).replace(".endc", extra_control.format(name=name) + ".endc", 1)
+        state = static.run_state(name, circuit, control, settled["x_mean"])[1]
         vectors = raw.read_raw(static.FOLDER / f"noise_{name}.raw")
         states.append({
-            "name": name, "vth": state["vth"],
+            "name": name, "vth": state["vth"], "vectors": vectors,
             "900": grouped(vectors, 900e6), "1100": grouped(vectors, 1100e6), "100": grouped(vectors, 100e6),
             "h_900": transfer(static.FOLDER / f"quad_{name}.raw", 900e6),
             "h_1100": transfer(static.FOLDER / f"quad_{name}.raw", 1100e6),
@@ -125,23 +130,34 @@ def main():
     vth = states[0]["vth"]
     share = float(np.mean((lo_p > x_p + vth) & (lo_n > x_p + vth)))
     cross = float(np.mean(mixer.crossings(lo_p, lo_n)))
-    text = (static.STIMULUS + TRANSITION).format(**static.fill("noise, switches in transition"), cross=cross)
+    text = (static.STIMULUS + TRANSITION).format(**static.fill(f"{title}, switches in transition"), cross=cross)
     spice.simulate(static.FOLDER, "transition", text)
-    switching = grouped(raw.read_raw(static.FOLDER / "noise_transition.raw"), 100e6)["quad"]
-    print(f"lo_cross_v = {cross:.6g}")
-    print(f"transition_share = {share:.6g}")
+    vectors = raw.read_raw(static.FOLDER / "noise_transition.raw")
+    transition = {"share": share, "cross": cross, "vectors": vectors, "switching": grouped(vectors, 100e6)["quad"]}
+    return settled, states, transition
+
+
+def factor(state, transition):
+    """The noise factor of one lo state."""
+    return noise.noise_factor(
+        s_rf=state["900"]["rf"] / state["h_900"] ** 2,
+        s_src_900=state["900"]["source"] / state["h_900"] ** 2,
+        s_src_1100=state["1100"]["source"] / state["h_1100"] ** 2,
+        s_if=state["100"]["if"],
+        z_if=state["z_if"],
+        s_sw=transition["share"] * transition["switching"],
+    )
+
+
+def main():
+    settled, states, transition = measure("noise")
+    print(f"x_mean_v = {settled['x_mean']:.6g}")
+    print(f"lo_cross_v = {transition['cross']:.6g}")
+    print(f"transition_share = {transition['share']:.6g}")
 
     figures = []
     for state in states:
-        factor = noise.noise_factor(
-            s_rf=state["900"]["rf"] / state["h_900"] ** 2,
-            s_src_900=state["900"]["source"] / state["h_900"] ** 2,
-            s_src_1100=state["1100"]["source"] / state["h_1100"] ** 2,
-            s_if=state["100"]["if"],
-            z_if=state["z_if"],
-            s_sw=share * switching,
-        )
-        figures.append(noise.nf_db(factor))
+        figures.append(noise.nf_db(factor(state, transition)))
         print(f"nf_dsb_{state['name']}_db = {figures[-1]:.6g}")
         print(f"zif_static_{state['name']}_ohm = {state['z_if']:.6g}")
     print(f"nf_dsb_db = {max(figures):.6g}")

@@ -11,10 +11,9 @@ import re
 import sys
 from pathlib import Path
 
-from .netlist import _words
+from .netlist import SCALE, _words
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SCALE = {"": 1, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[kmunpf]?)$", re.I)
 ADDED = ("w", "ad", "as", "pd", "ps")
 

@@ -5,6 +5,7 @@ import re
 import numpy as np
 
 from . import tones, waveform
+from .netlist import SCALE
 
 PERIOD = 20e-9
 CYCLES = 5
@@ -18,7 +19,7 @@ def deck_parameter(deck, name):
     found = re.search(rf"(?im)^\.param\b.*?\b{name}\s*=\s*([0-9.]+(?:e[+-]?\d+)?)(meg|[munpfk]?)(?![\w.])", deck)
     if not found:
         raise ValueError(f"the deck sets no {name}")
-    scale = {"": 1, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[found[2].lower()]
+    scale = SCALE[found[2].lower()]
     return float(found[1]) * scale
 
 

@@ -1,6 +1,9 @@
 import re
 from dataclasses import dataclass, field
 
+# spice scale suffixes
+SCALE = {"": 1, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
 _TOKEN = re.compile(r"""[^\s{}"']*(?:(?:\{[^}]*\}|"[^"]*"|'[^']*')[^\s{}"']*)+|\S+""")
 
 
