@@ -14,8 +14,10 @@ export PYTHONPATH := $(CURDIR)/python
 
 CORE := cosira_gm cosira_quad cosira_cmfb
 DRAWN := $(CORE:%=signoff/%.toml)
+MODEL := build/model/cosira.osdi
+RUN := build/signoff/cosira
 
-.PHONY: packages layout netlists extract sim mc budget blocks test check
+.PHONY: packages layout netlists extract sim mc budget blocks model twotone crossings datasheet test check
 
 packages:
 	python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -32,33 +34,56 @@ netlists: packages layout
 	done
 
 # drc, lvs and the block rows of the drawn cells, then the main benches on their extraction
-extract: netlists
+extract: netlists model
 	@status=0; \
 	for config in $(DRAWN); do signoff run $$config || status=1; done; \
 	signoff sim $(CONFIG) mixer noise match --corner $(CORNER) $(AT) --samples 0 || status=1; \
 	exit $$status
 
 # conversion gain and lo feedthrough (mixer), noise and match at one corner
-sim: netlists
+sim: netlists model
 	signoff sim $(CONFIG) mixer noise match --corner $(CORNER) $(AT) --samples 0
 
 # mismatch benches at the headroom corner; SEED draws another set of samples
-mc: netlists
-	signoff sim $(CONFIG) mixer_mc --corner slow --seed $(SEED) --samples $(SAMPLES)
+mc: netlists model
+	signoff sim $(CONFIG) mixer_mc --corner slow --seed $(SEED) --samples $(SAMPLES) --out build/mc
+	python3 doc/mismatch_record.py build/mc "make mc SEED=$(SEED) SAMPLES=$(SAMPLES)"
 
 # error budget by block: gain and noise at typical, mismatch shares at slow over four samples
-budget: netlists
+budget: netlists model
 	signoff sim $(CONFIG) budget --corner typical --samples 0
 	signoff sim $(CONFIG) budget_mc --corner slow --samples 4
 	python3 benches/budget_table.py build/signoff/cosira.sim.budget build/signoff/cosira.sim.budget_mc
 
-blocks: netlists
+# the verilog-a model, compiled for ngspice
+model: $(MODEL)
+
+$(MODEL): model/cosira.va
+	mkdir -p $(dir $@)
+	openvaf model/cosira.va -o $@
+
+# transistor two-tones against the model's at typical and slow; too long for ci
+twotone: netlists model
+	signoff sim $(CONFIG) twotone model --corner typical,slow --samples 0 --out build/twotone
+	python3 doc/twotone_record.py build/twotone
+
+# mixer and noise at the crossings of the supply, temperature and passive ranges
+crossings: netlists model
+	signoff sim benches/crossings/cosira_crossings.toml mixer noise --corner fast_hot_low,slow_bcs,fast_wcs --samples 0 --out build/crossings
+	python3 doc/crossings_record.py build/crossings
+
+# doc/datasheet.md and its plots from the last signoff run of the core and the recorded runs
+datasheet: packages
+	python3 doc/datasheet.py $(RUN)
+	$(KLAYOUT_PYTHON) layout/pictures.py build/gds doc
+
+blocks: netlists model
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER) $(AT) --samples 0
 
 test: packages
 	python3 -m pytest -q
 
-check: netlists test
+check: netlists model test
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \

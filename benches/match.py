@@ -1,6 +1,8 @@
-"""Differential S11 at 900 MHz with the lo held in each static state."""
+"""Differential S11 at 900 MHz with the lo held in each static state, from a sweep that the datasheet plots."""
 
 import sys
+
+import numpy as np
 
 import static
 from cosira_meas import raw, sparams
@@ -16,7 +18,7 @@ xdut vdd 0 rf_p rf_n lo_in_p lo_in_n if_p if_n vcm_ref iref cosira
 """
 
 CONTROL = """set filetype=ascii
-ac lin 1 900e6 900e6
+ac lin 41 700e6 1100e6
 write match_{name}.raw v(rf_p) v(rf_n) i(vrf)
 .endc
 .end
@@ -30,8 +32,11 @@ def main():
         circuit = (static.STIMULUS + MATCH).format(**static.fill(f"input match, state {name}"))
         static.run_state(name, circuit, CONTROL.format(name=name), settled["x_mean"])
         vectors = raw.read_raw(static.FOLDER / f"match_{name}.raw")
+        at = int(np.argmin(np.abs(np.real(vectors["frequency"]) - 900e6)))
+        if abs(np.real(vectors["frequency"][at]) - 900e6) > 1:
+            raise ValueError(f"the sweep of state {name} has no point at 900 MHz")
         # the source's branch current flows into its + node, so the port current is its negative
-        impedance, s11_db = sparams.s11(vectors["v(rf_p)"][0] - vectors["v(rf_n)"][0], -vectors["i(vrf)"][0])
+        impedance, s11_db = sparams.s11(vectors["v(rf_p)"][at] - vectors["v(rf_n)"][at], -vectors["i(vrf)"][at])
         print(f"zin_{name}_real_ohm = {impedance.real:.6g}")
         print(f"zin_{name}_imag_ohm = {impedance.imag:.6g}")
         print(f"s11_{name}_db = {s11_db:.6g}")

@@ -1,0 +1,100 @@
+Behavioural model
+=================
+
+model/cosira.va is a Verilog-A model of the whole mixer with the ports of the
+top cell (vdd, vss, rf_p, rf_n, lo_in_p, lo_in_n, if_p, if_n, vcm_ref, iref).
+OpenVAF compiles it (``make model``, into build/model/cosira.osdi), and
+signoff/cosira.toml loads it into every simulation. It carries the signal path
+only: no noise, no mismatch, no LO feedthrough, no supply current and no
+start-up. Every parameter comes from block runs at the corner where the model
+is used, so a set of values belongs to one corner.
+
+Equations
+---------
+
+Each RF pin sees ``rin`` to ground. With ``v`` the pin voltage of a half, its
+transconductor draws from node x
+
+.. code-block:: text
+
+   i_t = floor(iq + gm v + g3 v^3)        floor(a) = (a + sqrt(a^2 + (knee iq)^2)) / 2
+
+so the total current through the quad never reverses, and near the quiescent
+point the floor adds nothing that the two-tone can see (knee is 0.02). Node x
+also carries ``gx (v_x - vx) + cx dv_x/dt``.
+
+The LO steers each half's pair by ``s = tanh((v(lo_in_p) - v(lo_in_n)) / width)``.
+The pair carries
+
+.. code-block:: text
+
+   i_pair = iq + (v_seen - v_cm) / rout - (v_x - vx) / rsw
+   v_seen = ((1 + s) v(if_a) + (1 - s) v(if_b)) / 2
+
+from the IF nodes into node x, a share (1 + s) / 2 from the IF node that its
+LO phase selects (if_a) and (1 - s) / 2 from the other. ``rsw`` is the on
+switch seen from its source, 1/(gm + gds), and ``rout`` the on switch seen from
+its drain, 1/gds. Near the crossing both switches of a half conduct, and their
+drain conductances, each weighted by its share, join the IF nodes in series,
+``(1 - s^2) / (4 rout)`` a half.
+
+Each IF node is fed by a load current ``iq + (v_cm - v_if) / rload`` with
+``cload`` to ground, where ``v_cm = v(vcm_ref) + cm_offset``. A common-mode
+conductance of 10 mS stands for the CMFB loop and holds the mean of the two IF
+nodes at ``v_cm``. The LO pins carry ``clo`` each, and iref returns through
+12 kohm.
+
+Parameters
+----------
+
+The model bench (benches/model.py, a command bench of signoff/cosira.toml)
+fits the parameters through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn
+cells are their extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Block run
+   * - gm, g3
+     - transconductance and third-order coefficient, pin voltage to current
+     - the whole core with the LO held in one state, two RF tones at 880 and
+       920 MHz at -40 and -32 dBm a tone, an ammeter on each transconductor
+       output; gm from the tones at -40 dBm, g3 from the products at 840 and
+       960 MHz at -32 dBm, both after the output admittance is taken off
+   * - iq, vx, cm_offset
+     - quad current a half, node x voltage, IF common mode less vcm_ref
+     - the same run, mean values
+   * - gx, cx
+     - node x's conductance and capacitance
+     - the same run, a 5 uA test current into x at 1 GHz: the transconductor's
+       output admittance, plus the wire between blocks and the quad's source
+       capacitance from an .ac run of the quad alone in the same state
+   * - rsw, rout
+     - the on switch from its source and from its drain
+     - the same run, gm and gds of the kit model at the operating point
+   * - rin
+     - input resistance that gives the pin the same share of the source voltage
+     - the same run
+   * - width, clo
+     - commutation width in LO volts, LO pin capacitance
+     - the core with the RF source off and the LO running, 80 ns: the share of
+       the quad current in each switch of a half fitted with tanh of the LO pin
+       voltage over its delay (scipy), and the pin's share of the source voltage
+   * - rload, cload
+     - IF load a side
+     - .ac of the loads, CMFB and bias at 100 MHz with each IF node sinking iq
+
+Gain and two-tone
+-----------------
+
+The same bench runs one transistor mixer transient (the mixer bench's deck) and
+the model in the same bench circuit, and prints gain_error_db, the absolute
+difference of the two conversion gains. It then runs the model's two-tone at
+899.5 and 900.5 MHz, at -40 and -35 dBm a tone, over a 2 us window, and prints
+iip3_dbm from the -40 dBm level (cosira_meas.twotone, the weaker fundamental and
+the stronger product), the intercept at -35 dBm and the slopes of the
+fundamentals and products between the two levels. The model decks run at a
+reltol of 1e-9, because at the mixer's 1e-6 the integration error of the LO
+edges made products as large as the intermodulation (doc/failures.rst).
