@@ -28,11 +28,13 @@ plan, with the fix taken and the test or run that covers each one.
      - ro and C_x at node x shunt part of the RF current, and the commutated
        node x loads the IF.
      - blocks
-     - Transconductors at L = 0.2 um, node x kept small. The model is not built
-       yet.
+     - Transconductors at L = 0.2 um, node x kept small. The model carries
+       node x's conductance and capacitance, fitted with the quad and loads
+       attached (doc/model.rst).
      - mixer prints the IF impedance with the LO running (zif_ohm, from probe
        tones at 50 and 150 MHz); conversion_gain at slow_hot on the extracted
-       core. The model_agreement row is pending.
+       core; model_agreement at every corner (the model bench prints the
+       model's and the transistors' IF impedance beside the gains).
    * - R3
      - LO phases crossing at vdd/2 leave both switches of a half off for about
        70 ps per edge.
@@ -47,7 +49,9 @@ plan, with the fix taken and the test or run that covers each one.
      - Quad current of 0.61 to 0.66 mA per half over the corners (iq_p_ma of the mixer, CI run of commit 38ae94b, extracted core).
      - mixer prints the quad current per half, and the project's quad_current
        row holds it at three times the two-tone peak signal current at every
-       corner. The model's current floor and make twotone are not built yet.
+       corner. The model floors each half's current at the fitted quad current,
+       and the bias-slip fault fails iip3 through it. make twotone runs the
+       transistor two-tones at typical and slow (doc/twotone.rst).
    * - R5
      - DIBL moves the mirrored NMOS current when the reference drain sits at
        vgs rather than at node x.
@@ -89,18 +93,20 @@ plan, with the fix taken and the test or run that covers each one.
      - A fault inside a drawn block changes nothing simulated.
      - blocks
      - Faults go outside drawn schematics: the CMFB swap in the top level, the
-       crossed quad drains in the layout script. The bias slip comes with the
-       model.
+       crossed quad drains in the layout script, the mirror slip in
+       cosira_bias.
      - the faults check of signoff run on signoff/cosira.toml (CMFB swap,
-       cmfb_phase_margin) and signoff/cosira_quad.toml (crossed drains, lvs).
+       cmfb_phase_margin; bias slip, iip3) and signoff/cosira_quad.toml
+       (crossed drains, lvs).
    * - Second review, case 1
      - A signed common-mode error of -55 mV passes a lone maximum of 40 mV, and
        so would a model gain error of -2 dB.
      - blocks
-     - mixer and mixer_mc print cm_error_mv as an absolute value; the model
-       bench, when built, prints gain_error_db as an absolute value.
+     - mixer and mixer_mc print cm_error_mv as an absolute value, and the model
+       bench prints gain_error_db as the absolute difference of the two gains.
      - pytest (tests/test_mixer.py) checks a 55 mV error above and below the
-       reference. The model bench is not built yet.
+       reference; the model bench's gain_error_db is abs() of the model gain
+       less the transistor gain (benches/model.py).
 
 
 Review of the first cut
