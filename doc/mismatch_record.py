@@ -128,6 +128,17 @@ def write_page(found, corner, command, by_figure):
         lines += [f"     - {stats[key]:.4g}" for key in ("mean", "sigma", "worst", "minus", "plus")]
         lines.append(f"     - {stats['misses']} of {count}")
     lines.append("")
+    lines += ["cm_error_mv and gain_shift_db are magnitudes, so their spread is folded at zero and",
+              "a mean less three sigma below zero stands for no sample. lo_if_dbm is the logarithm of",
+              "a magnitude, so its spread is skewed toward low values.", ""]
+    for figure in FIGURES:
+        stats = summary([found[number][figure] for number in found], by_figure[figure])
+        row = by_figure[figure]
+        bound, side = (stats["minus"], "min") if "min" in row else (stats["plus"], "max")
+        if (side == "min" and bound < row["min"]) or (side == "max" and bound > row["max"]):
+            lines.append(f"The three-sigma bound of {figure} ({bound:.4g}) lies beyond its limit ({stats['limit']}), "
+                         f"although the worst sample reached {stats['worst']:.4g}.")
+            lines.append("")
     misses = {figure: summary([found[n][figure] for n in found], by_figure[figure])["misses"] for figure in FIGURES}
     if any(misses.values()):
         lines.append("Samples missed a limit, as the table counts. They stay in the record.")

@@ -98,3 +98,92 @@ the stronger product), the intercept at -35 dBm and the slopes of the
 fundamentals and products between the two levels. The model decks run at a
 reltol of 1e-9, because at the mixer's 1e-6 the integration error of the LO
 edges made products as large as the intermodulation (doc/failures.rst).
+
+Results
+-------
+
+From ``signoff sim signoff/cosira.toml model --corner typical,slow,slow_hot,fast
+--samples 0`` at commit c29bbbc, on the extracted core (the drawn cells from
+Magic's extraction with fingers folded, the rest schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm (mS)
+     - g3 (A/V^3)
+     - iq (mA)
+     - rsw / rout (ohm)
+     - width (V)
+     - Gain, transistors (dB)
+     - Gain, model (dB)
+     - Error (dB)
+     - IF impedance, transistors / model (ohm)
+     - IIP3 at -40 / -35 dBm (dBm)
+   * - typical
+     - 42.9
+     - -0.416
+     - 0.644
+     - 87 / 118
+     - 0.099
+     - 16.43
+     - 15.99
+     - 0.43
+     - 524 / 498
+     - 3.85 / 3.84
+   * - slow
+     - 40.5
+     - -0.527
+     - 0.657
+     - 118 / 304
+     - 0.112
+     - 17.45
+     - 17.23
+     - 0.22
+     - 648 / 636
+     - 2.66 / 2.63
+   * - slow_hot
+     - 37.4
+     - -0.478
+     - 0.655
+     - 130 / 239
+     - 0.162
+     - 15.41
+     - 15.12
+     - 0.29
+     - 586 / 570
+     - 3.01 / 2.97
+   * - fast
+     - 45.7
+     - -0.357
+     - 0.613
+     - 57 / 66
+     - 0.072
+     - 16.94
+     - 16.51
+     - 0.43
+     - 471 / 445
+     - 4.27 / 4.08
+
+The model meets the agreement row at every corner, with 0.07 dB to spare at
+typical and fast, and reads low at each of them. Its IF impedance is 2 to 6%
+under the transistors', so the drain-to-drain term, which uses the on switch's
+gds at the crossing, loads the IF a little more than the switches do there. The
+products rise with a slope of 3.00 to 3.07 and the fundamentals with 1.00, and
+the lowest intercept, 2.63 dBm at slow, is 17.6 dB above the specification's
+-15 dBm. The four corners took 498 to 551 s of wall time each with four runs
+and about eight other simulations sharing eight cores; the plan allowed 5
+CPU-minutes a corner.
+
+The transconductor sweep's own products rise with a slope of 2.2 to 2.5 between
+-40 and -32 dBm a tone, not 3, so g3 is taken at -32 dBm, where the third-order
+term dominates. At -40 dBm the products of the transistor currents lie near 87
+dB under the tones, where other terms and the simulator's error are of the same
+size.
+
+Under the bias-slip fault (tests/faults/bias_slip.patch, the same command on a
+patched copy) the quad current falls to 0.23 mA at fast and 0.31 mA at
+typical, under the two-tone peak signal current at -35 dBm a tone (about 0.4
+mA), and the model's intercept at that level falls to -22.8 dBm at fast and
+-16.0 dBm at typical, so the row fails at both. At slow and slow_hot the quad
+keeps 0.37 mA and the row holds (-0.7 and 0.8 dBm).
