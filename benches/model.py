@@ -24,8 +24,9 @@ SWEEP_TONES = (880e6, 920e6)
 SWEEP_PERIOD = 25e-9
 SWEEP_LEVELS = (-40.0, -32.0)
 
-# test current into node x for its loading, between the sweep's bins and away from its products
-PROBE = 1e9
+# test current into node x for its loading, on a bin of the sweep that no third-order product
+# of the probe and the tones reaches (1 GHz is 3 f2 - 2 f1, and its products fall on the sweep's)
+PROBE = 1.04e9
 PROBE_PK = 5e-6
 
 # the specification's two tones, 0.5 MHz apart, so the window is 2 us
@@ -34,7 +35,7 @@ TWO_TONE_LEVELS = (-40.0, -35.0)
 TWO_TONE_WINDOW = 2e-6
 LO = 1e9
 
-PARAMETERS = ("rin", "gm", "g3", "iq", "gx", "cx", "vx", "width", "rsw", "rout", "rload", "cload", "cm_offset", "clo")
+PARAMETERS = ("rin", "gm", "g3", "iq", "gx", "cx", "vx", "width", "rsw", "k2", "rout", "rcross", "rload", "cload", "cm_offset", "clo")
 
 TONE_SOURCES = """
 vrf1_p rfs_p mid_p dc 0 sin(0 {emf} {f1} 0 0 0)
@@ -98,7 +99,8 @@ echo "load z_imag = $&z_imag"
 """
 
 # the quad alone in state a, its drains held at the if common mode and each node x sinking the
-# quad current, for the capacitance that its sources add to node x
+# quad current, for the capacitance that its sources add to node x and the pair's current
+# against node x over the swing of the two-tone
 QUAD = """cosira quad source admittance
 .include {header}
 .include {netlist}
@@ -120,6 +122,34 @@ let y_real = real(1 / v(x_p))
 let y_imag = imag(1 / v(x_p))
 echo "quad y_real = $&y_real"
 echo "quad y_imag = $&y_imag"
+dc isink_p {low} {high} {step}
+set wr_singlescale
+wrdata quad_dc.dat v(x_p)
+.endc
+.end
+"""
+
+# the quad alone with both gates at the lo crossing, for the drain conductance of its switches there
+CROSSING = """cosira quad at the lo crossing
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {{vdd}}
+vlo_p lo_p 0 {cross}
+vlo_n lo_n 0 {cross}
+vif_p if_p 0 {vif}
+vif_n if_n 0 {vif}
+isink_p x_p 0 {iq}
+isink_n x_n 0 {iq}
+
+xquad x_p x_n lo_p lo_n if_p if_n 0 cosira_quad
+
+.control
+op
+let gds_a = {gds_a}
+let gds_b = {gds_b}
+echo "crossing gds_a = $&gds_a"
+echo "crossing gds_b = $&gds_b"
 .endc
 .end
 """
@@ -200,7 +230,9 @@ def sweep(level, top, text, name):
     saves += [probe("xquad", device, NMOS, part) for device in on for part in ("gm", "gds")]
     lets = "".join(f"let {vector} = {expression}\n" for vector, expression in sums.items())
     names = ["rf", "x", "i_gm", "if_p", "if_n", "vcm_ref", "lo_p"] + list(sums)
-    settle = 20e-9
+    # the transconductor's current drifts for some 20 ns after the tones start, and that skirt
+    # stood above the products at -40 dBm
+    settle = 60e-9
     stop = settle + SWEEP_PERIOD
     circuit = (static.STIMULUS + SWEEP).format(emf=f"{emf(level):.6g}", f1=SWEEP_TONES[0], f2=SWEEP_TONES[1],
                                                **static.fill(f"transconductor two-tone at {level} dBm", top=top))
@@ -227,14 +259,41 @@ def wire_capacitance(net):
     return float(number[1]) * netlist.SCALE[number[2]]
 
 
-def quad_capacitance(iq, vif):
-    """The capacitance that the quad's sources add to node x, in state a at the quad current."""
+def quad_block(iq, vif):
+    """The capacitance that the quad's sources add to node x, in state a at the quad current, and the
+    pair's current against the rise d of its source overdrive, iq + d / rsw + k2 d^2, fitted over
+    40 to 160% of the quad current: (capacitance, rsw, k2)."""
     deck = QUAD.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       vif=f"{vif:.6g}", iq=f"{iq:.6g}", probe=PROBE)
+                       vif=f"{vif:.6g}", iq=f"{iq:.6g}", probe=PROBE,
+                       low=f"{0.4 * iq:.6g}", high=f"{1.6 * iq:.6g}", step=f"{0.05 * iq:.6g}")
     log = spice.simulate(FOLDER, "quad", deck)
     admittance = complex(echoed(log, "quad y_real"), echoed(log, "quad y_imag"))
     print(f"quad_source_conductance = {admittance.real:.6g}")
-    return admittance.imag / (2 * np.pi * PROBE)
+
+    data = waveform.read_wrdata(FOLDER / "quad_dc.dat", ["x"])
+    current, vx = data["time"], data["x"]
+    if current.size < 20 or np.any(np.diff(vx) >= 0):
+        raise RuntimeError("the quad's sweep did not give node x falling with its current at every step")
+    rise = np.interp(iq, current, vx) - vx
+    k2, slope, offset = np.polyfit(rise, current - iq, 2)
+    residual = current - iq - np.polyval((k2, slope, offset), rise)
+    print(f"quad_fit_rms_ua = {np.sqrt(np.mean(residual ** 2)) * 1e6:.6g}")
+    return admittance.imag / (2 * np.pi * PROBE), 1 / slope, k2
+
+
+def crossing_resistance(text, iq, vif, cross):
+    """1/gds of a switch of a half with both gates at the lo crossing, each carrying half the quad current."""
+    def total(drain, gate):
+        return " + ".join(f"@n.xquad.{device}.n{NMOS}[gds]"
+                          for device in netlist.find_fingers(text, "cosira_quad", NMOS, drain, "x_p", gate=gate))
+
+    deck = CROSSING.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], cross=f"{cross:.6g}",
+                           vif=f"{vif:.6g}", iq=f"{iq:.6g}", gds_a=total("if_p", "lo_p"), gds_b=total("if_n", "lo_n"))
+    log = spice.simulate(FOLDER, "crossing", deck)
+    conductance = (echoed(log, "crossing gds_a") + echoed(log, "crossing gds_b")) / 2
+    if conductance <= 0:
+        raise RuntimeError(f"the switches at the crossing show a drain conductance of {conductance:.4g} S")
+    return 1 / conductance
 
 
 def transconductor(text):
@@ -255,9 +314,9 @@ def transconductor(text):
     fitted["vx"] = tones.mean(low["x"])
     fitted["cm_offset"] = tones.mean((low["if_p"] + low["if_n"]) / 2 - low["vcm_ref"])
 
-    # the on switch seen from x (gm + gds) and from its drain (gds), at its operating point
-    fitted["rsw"] = 1 / tones.mean(low["gm_switch"] + low["gds_switch"])
+    # the on switch seen from its drain (gds) at its operating point; seen from x, 1 / (gm + gds)
     fitted["rout"] = 1 / tones.mean(low["gds_switch"])
+    print(f"switch_source_resistance_op = {1 / tones.mean(low['gm_switch'] + low['gds_switch']):.6g}")
 
     # node x's loading at the probe: the transconductor's output admittance, the wire between
     # blocks, and the quad's own capacitance at its sources (its terminal current less its channels')
@@ -265,7 +324,7 @@ def transconductor(text):
     vx = tones.phasor(low["time"], low["x"], PROBE)
     admittance = -tones.phasor(low["time"], low["i_gm"], PROBE) / vx
     wire = wire_capacitance("x_p")
-    quad = quad_capacitance(fitted["iq"], float(os.environ["SIGNOFF_VDD"]) / 2 + fitted["cm_offset"])
+    quad, fitted["rsw"], fitted["k2"] = quad_block(fitted["iq"], float(os.environ["SIGNOFF_VDD"]) / 2 + fitted["cm_offset"])
     fitted["gx"] = admittance.real
     fitted["cx"] = admittance.imag / omega + wire + quad
     own = admittance.imag / omega
@@ -363,7 +422,14 @@ def commutation(text):
     # lo input capacitance from the pin's share of the source, 50 ohm a side
     pin = abs(tones.phasor(window["time"], window["lo_in_p"], LO))
     capacitance = math.sqrt(max((LO_EMF / pin) ** 2 - 1, 0)) / (2 * np.pi * LO * 50)
-    return {"width": float(width), "clo": capacitance}
+
+    # where the two lo phases at the quad's gates cross
+    gates = {}
+    for vector in ("lo_p", "lo_n"):
+        gates[vector] = waveform.resample(data["time"], data[vector], start, 1e-9, 10, 20000)[1]
+    cross = float(np.mean(mixer.crossings(gates["lo_p"], gates["lo_n"])))
+    print(f"lo_cross_v = {cross:.6g}")
+    return {"width": float(width), "clo": capacitance}, cross
 
 
 def load(fitted):
@@ -426,7 +492,10 @@ def model_two_tone(fitted, level, name):
 def main():
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     fitted = transconductor(text)
-    fitted.update(commutation(text))
+    switching, cross = commutation(text)
+    fitted.update(switching)
+    vif = float(os.environ["SIGNOFF_VDD"]) / 2 + fitted["cm_offset"]
+    fitted["rcross"] = crossing_resistance(text, fitted["iq"], vif, cross)
     fitted.update(load(fitted))
     for name in PARAMETERS:
         print(f"model_{name} = {fitted[name]:.6g}")

@@ -152,3 +152,65 @@ Review of the first cut
      - The crossings are run and recorded in doc/corners.rst. The CMFB swap
        prints a negative phase margin (doc/failures.rst).
      - the faults check of signoff run.
+
+
+Review of the model
+-------------------
+
+The model, its bench and the bias-slip fault were reviewed against the
+specification and the plan by a reviewer with no part in them, who reran the
+bench's decks and transistor two-tones at fast with and without the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The model's IIP3 was 12.8 dB above the transistors' at slow (+2.7
+       against -10.2 dBm), because its only third-order term was the
+       transconductor's own.
+     - blocks
+     - The pair's current follows its source overdrive with a square term
+       fitted to a DC sweep of the quad alone (doc/failures.rst). The model now
+       reads -9.3 dBm at slow. At typical it reads 2 dB under the transistors,
+       and at fast, where the transistors gave +2.8 dBm in the reviewer's run,
+       about 10 dB under them, so the model is pessimistic there.
+     - make twotone at typical and slow (doc/twotone.rst); the agreement within
+       1 dB that the plan asks for is met at slow only, and is written down
+       there as unmet at typical.
+   * - Under the bias-slip fault the row fails only through the model's floor at
+       -35 dBm a tone (IM3 slopes near 10), while the transistors at fast still
+       give -3.8 dBm at -40 dBm, because at fast a switch can carry current
+       back from x into the IF node.
+     - blocks
+     - Not taken in full. The slip lowers the transistors' IIP3 by about 7 dB
+       at fast and the model takes it up through its floor, which is the plan's
+       model of the quad current. iip3_dbm takes the lower intercept of the two
+       levels and the bench prints both slopes beside it. Under the fault the
+       project's quad_current row read about 1.2 against its 3 in the
+       reviewer's run, but the fault entry reruns iip3 alone.
+     - the faults check of signoff run (bias slip, iip3).
+   * - The transconductor sweep's window held a drift skirt above the products
+       at -40 dBm, so its product slope read 2.2 to 2.5.
+     - margin
+     - The sweep settles 60 ns before its window. The slope now reads 2.9 to
+       3.1.
+     - the model bench prints sweep_product_slope at every corner.
+   * - The crossing term used the fully-on drain conductance, 2.3 times the
+       one at the crossing, which left the gain 0.07 dB from its limit.
+     - margin
+     - The bench reads the switches' gds with both gates at the measured LO
+       crossing and the model uses it there (rcross).
+     - model_agreement at every corner.
+   * - rsw from gm + gds left out gmb; the 1 GHz probe is a fifth-order product
+       of the sweep tones whose own products land on the product bins.
+     - cosmetic
+     - rsw comes from the DC sweep of the quad; the probe is at 1.04 GHz.
+     - the model bench's printed fits.
+   * - The slopes test passed with the worst pick of slopes() swapped.
+     - cosmetic
+     - A case where the weaker tone changes side between the levels.
+     - tests/test_twotone.py.

@@ -28,15 +28,19 @@ The pair carries
 
 .. code-block:: text
 
-   i_pair = iq + (v_seen - v_cm) / rout - (v_x - vx) / rsw
+   i_pair = iq + (v_seen - v_cm) / rout + d / rsw + k2 d^2      d = vx - v_x
    v_seen = ((1 + s) v(if_a) + (1 - s) v(if_b)) / 2
 
 from the IF nodes into node x, a share (1 + s) / 2 from the IF node that its
-LO phase selects (if_a) and (1 - s) / 2 from the other. ``rsw`` is the on
-switch seen from its source, 1/(gm + gds), and ``rout`` the on switch seen from
-its drain, 1/gds. Near the crossing both switches of a half conduct, and their
-drain conductances, each weighted by its share, join the IF nodes in series,
-``(1 - s^2) / (4 rout)`` a half.
+LO phase selects (if_a) and (1 - s) / 2 from the other. d is the rise of the
+pair's source overdrive, and the pair's current follows it as a MOS does, with
+``rsw`` and ``k2`` fitted to the quad alone (below d = -1/(2 k2 rsw) the current
+is held). The square term sets most of the mixer's third-order intercept,
+because the share of the RF current that reaches the quad rather than node x's
+own admittance moves with the switches' conductance. ``rout`` is the on switch
+seen from its drain, 1/gds. Near the crossing both switches of a half conduct and
+join the IF nodes in series, ``(1 - s^2) / (2 rcross)`` a half, where
+``1/rcross`` is a switch's drain conductance with both gates at the LO crossing.
 
 Each IF node is fed by a load current ``iq + (v_cm - v_if) / rload`` with
 ``cload`` to ground, where ``v_cm = v(vcm_ref) + cm_offset``. A common-mode
@@ -71,9 +75,18 @@ cells are their extraction.
      - the same run, a 5 uA test current into x at 1 GHz: the transconductor's
        output admittance, plus the wire between blocks and the quad's source
        capacitance from an .ac run of the quad alone in the same state
-   * - rsw, rout
-     - the on switch from its source and from its drain
-     - the same run, gm and gds of the kit model at the operating point
+   * - rsw, k2
+     - the pair's current against its source overdrive
+     - the quad alone in the same state, its drains at the IF common mode, a
+       DC sweep of the current out of x over 40 to 160% of iq, fitted with a
+       square (numpy polyfit)
+   * - rout
+     - the on switch from its drain
+     - the core run, gds of the kit model at the operating point
+   * - rcross
+     - a switch from its drain at the LO crossing
+     - the quad alone with both gates at the crossing voltage of the
+       commutation run and node x sinking iq, gds of the kit model
    * - rin
      - input resistance that gives the pin the same share of the source voltage
      - the same run
@@ -93,9 +106,10 @@ The same bench runs one transistor mixer transient (the mixer bench's deck) and
 the model in the same bench circuit, and prints gain_error_db, the absolute
 difference of the two conversion gains. It then runs the model's two-tone at
 899.5 and 900.5 MHz, at -40 and -35 dBm a tone, over a 2 us window, and prints
-iip3_dbm from the -40 dBm level (cosira_meas.twotone, the weaker fundamental and
-the stronger product), the intercept at -35 dBm and the slopes of the
-fundamentals and products between the two levels. The model decks run at a
+the intercept at each level (cosira_meas.twotone, the weaker fundamental and
+the stronger product) and the slopes of the fundamentals and products between
+the two levels. iip3_dbm is the lower of the two intercepts, because the
+intercept must hold at both levels of the test. The model decks run at a
 reltol of 1e-9, because at the mixer's 1e-6 the integration error of the LO
 edges made products as large as the intermodulation (doc/failures.rst).
 

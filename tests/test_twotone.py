@@ -68,6 +68,16 @@ def test_slopes_of_a_cubic():
     assert fundamental == pytest.approx(1.0)
     assert intermod == pytest.approx(3.0)
 
+
+def test_slopes_follow_the_weaker_fundamental_and_stronger_product_when_they_change_sides():
+    # the weaker fundamental is the first at -40 dBm and the second at -30 dBm, and the
+    # stronger product changes side the same way: 1 mV to 3 mV and 0.2 uV to 6.3 uV
+    fundamentals = [(1e-3, 1.2e-3), (4e-3, 10**0.5 * 1e-3)]
+    intermods = [(2e-7, 1e-7), (1e-7, 10**1.5 * 2e-7)]
+    fundamental, intermod = slopes((-40, -30), fundamentals, intermods)
+    assert fundamental == pytest.approx(1.0)
+    assert intermod == pytest.approx(3.0)
+
     # the same levels given high first
     fundamental, intermod = slopes((-30, -40), fundamentals[::-1], intermods[::-1])
     assert (fundamental, intermod) == pytest.approx((1.0, 3.0))
