@@ -63,9 +63,12 @@ $(MODEL): model/cosira.va
 	openvaf model/cosira.va -o $@
 
 # transistor two-tones against the model's at typical and slow; too long for ci
+# the record is written even when a run fails, and lists that run; the target then fails
 twotone: netlists model
-	signoff sim $(CONFIG) twotone model --corner typical,slow --samples 0 --out build/twotone
-	python3 doc/twotone_record.py build/twotone
+	@status=0; \
+	signoff sim $(CONFIG) twotone model --corner typical,slow --samples 0 --out build/twotone || status=1; \
+	python3 doc/twotone_record.py build/twotone || status=1; \
+	exit $$status
 
 # mixer and noise at the crossings of the supply, temperature and passive ranges
 crossings: netlists model

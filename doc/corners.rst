@@ -412,6 +412,68 @@ Every row of the mixer bench was met (conversion gain at least 12 dB, power at
 most 9 mW, quad current at least three times the two-tone peak, LO swing at least
 90 % of the supply).
 
+Gain and noise figure
+---------------------
+
+``signoff sim benches/crossings/cosira_crossings.toml mixer noise --corner fast_hot_low,slow_bcs,fast_wcs --samples 0 -j 3 --out build/crossings``, then ``python3 doc/crossings_record.py build/crossings``
+
+These are the two steps of ``make crossings``, which runs the first without
+``-j``. The record script writes doc/records/crossings.csv, which the datasheet
+reads. The noise figure is the DSB estimate from .noise, the worse of the two
+static LO states. The lines marked as locked corners come from
+``signoff sim signoff/cosira.toml mixer noise match --corner typical,slow,slow_hot,fast --samples 0 -j 3``
+with the same netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - NF estimate (dB)
+     - Row conversion_gain, at least 12 dB
+     - Row noise_figure, at most 12 dB
+   * - fast_hot_low
+     - 15.79
+     - 4.06
+     - met (worst of the crossings)
+     - met
+   * - slow_bcs
+     - 18.41
+     - 4.04
+     - met
+     - met
+   * - fast_wcs
+     - 16.04
+     - 4.43
+     - met
+     - met (worst of the crossings)
+   * - typical, locked
+     - 16.43
+     - 4.29
+     - met
+     - met
+   * - slow, locked
+     - 17.45
+     - 4.78
+     - met
+     - met
+   * - slow_hot, locked
+     - 15.41
+     - 5.06
+     - met (worst of all seven corners)
+     - met (worst of all seven corners)
+   * - fast, locked
+     - 16.94
+     - 3.76
+     - met
+     - met
+
+The noise figure at the crossings stays inside the spread of the locked
+corners. slow_bcs has the most gain of all seven corners. Only the passives
+differ between slow_bcs and slow, and slow_bcs has 0.96 dB more gain and a
+noise figure 0.74 dB lower. Between fast_wcs and fast, fast_wcs has 0.90 dB
+less gain and a noise figure 0.67 dB higher.
+
 Findings
 --------
 

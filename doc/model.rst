@@ -117,7 +117,7 @@ Results
 -------
 
 From ``signoff sim signoff/cosira.toml model --corner typical,slow,slow_hot,fast
---samples 0`` at commit c29bbbc, on the extracted core (the drawn cells from
+--samples 0`` at commit 4f07726, on the extracted core (the drawn cells from
 Magic's extraction with fingers folded, the rest schematic).
 
 .. list-table::
@@ -127,77 +127,71 @@ Magic's extraction with fingers folded, the rest schematic).
      - gm (mS)
      - g3 (A/V^3)
      - iq (mA)
-     - rsw / rout (ohm)
+     - rsw / rout / rcross (ohm)
+     - k2 (mA/V^2)
      - width (V)
-     - Gain, transistors (dB)
-     - Gain, model (dB)
+     - Gain, transistors / model (dB)
      - Error (dB)
      - IF impedance, transistors / model (ohm)
      - IIP3 at -40 / -35 dBm (dBm)
    * - typical
-     - 42.9
-     - -0.416
+     - 43.1
+     - -0.400
      - 0.644
-     - 87 / 118
+     - 85 / 118 / 268
+     - 23.3
      - 0.099
-     - 16.43
-     - 15.99
-     - 0.43
-     - 524 / 498
-     - 3.85 / 3.84
+     - 16.43 / 16.20
+     - 0.23
+     - 524 / 509
+     - -7.85 / -8.03
    * - slow
-     - 40.5
-     - -0.527
+     - 40.7
+     - -0.536
      - 0.657
-     - 118 / 304
+     - 111 / 304 / 952
+     - 26.7
      - 0.112
-     - 17.45
-     - 17.23
-     - 0.22
-     - 648 / 636
-     - 2.66 / 2.63
+     - 17.45 / 17.64
+     - 0.19
+     - 648 / 660
+     - -9.12 / -9.42
    * - slow_hot
-     - 37.4
-     - -0.478
+     - 37.5
+     - -0.475
      - 0.655
-     - 130 / 239
+     - 123 / 239 / 539
+     - 17.1
      - 0.162
-     - 15.41
-     - 15.12
-     - 0.29
-     - 586 / 570
-     - 3.01 / 2.97
+     - 15.41 / 15.39
+     - 0.02
+     - 586 / 583
+     - -6.67 / -6.81
    * - fast
-     - 45.7
-     - -0.357
+     - 45.9
+     - -0.327
      - 0.613
-     - 57 / 66
+     - 56 / 66 / 136
+     - 30.5
      - 0.072
-     - 16.94
-     - 16.51
-     - 0.43
-     - 471 / 445
-     - 4.27 / 4.08
+     - 16.94 / 16.53
+     - 0.41
+     - 471 / 446
+     - -7.77 / -7.95
 
-The model meets the agreement row at every corner, with 0.07 dB to spare at
-typical and fast, and reads low at each of them. Its IF impedance is 2 to 6%
-under the transistors', so the drain-to-drain term, which uses the on switch's
-gds at the crossing, loads the IF a little more than the switches do there. The
-products rise with a slope of 3.00 to 3.07 and the fundamentals with 1.00, and
-the lowest intercept, 2.63 dBm at slow, is 17.6 dB above the specification's
--15 dBm. The four corners took 498 to 551 s of wall time each with four runs
-and about eight other simulations sharing eight cores; the plan allowed 5
-CPU-minutes a corner.
+The model meets the agreement row at every corner, with least margin at fast,
+where it reads 0.41 dB low and its IF impedance 5% under the transistors'. The
+products rise with a slope of 3.0 to 3.1 and the fundamentals with 0.99. The
+lowest intercept, -9.4 dBm at slow, lies 5.6 dB above the specification's -15
+dBm. The transistor two-tones of make twotone and their comparison with these
+intercepts are in doc/twotone.rst. The four corners took 257 s of wall time,
+with the four runs in parallel; one corner took about 4 CPU-minutes, within the
+plan's 5.
 
-The transconductor sweep's own products rise with a slope of 2.2 to 2.5 between
--40 and -32 dBm a tone, not 3, so g3 is taken at -32 dBm, where the third-order
-term dominates. At -40 dBm the products of the transistor currents lie near 87
-dB under the tones, where other terms and the simulator's error are of the same
-size.
+The sweep's own products rise with a slope of 2.9 to 3.1 between -40 and -32 dBm
+a tone, and g3 is taken at -32 dBm.
 
-Under the bias-slip fault (tests/faults/bias_slip.patch, the same command on a
-patched copy) the quad current falls to 0.23 mA at fast and 0.31 mA at
-typical, under the two-tone peak signal current at -35 dBm a tone (about 0.4
-mA), and the model's intercept at that level falls to -22.8 dBm at fast and
--16.0 dBm at typical, so the row fails at both. At slow and slow_hot the quad
-keeps 0.37 mA and the row holds (-0.7 and 0.8 dBm).
+Under the bias-slip fault (tests/faults/bias_slip.patch) the quad keeps 37% of
+its current at fast and 48% at typical, under the two-tone peak signal current
+at -35 dBm a tone (about 0.4 mA), and the model's intercept at that level falls
+far below -15 dBm. The faults check of signoff run records the result.
