@@ -34,7 +34,7 @@ signal currents add.
 ## Results
 
 <!-- results: written by doc/results_table.py -->
-From the run `bash .ci/run` (make check: the core drawn and extracted, pytest, then `signoff run` on each configuration in signoff/) on a fresh clone of commit 38ae94b, at the corners typical, slow, slow_hot and fast of signoff/corners.limits.toml, with 16 mismatch samples at slow; verdict SIGNOFF OPEN with the two model rows pending. 'From' names what each figure was measured on. On the extracted core, the drawn cells (cosira_gm, cosira_quad, cosira_cmfb) are simulated from Magic's extraction with each device's fingers folded, and the load, bias, LO buffer and coils from their schematics with estimated wire loads; signoff's status calls such a mixed netlist the schematic. The noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.
+From the run `bash .ci/run` (make check: the core drawn and extracted, the model compiled, pytest, then `signoff run` on each configuration in signoff/) on a fresh clone of commit 1207446, at the corners typical, slow, slow_hot and fast of signoff/corners.limits.toml, with 16 mismatch samples at slow; verdict SIGNOFF PASS on all four configurations, both planted faults of signoff/cosira.toml caught, 943 s wall time on eight cores. 'From' names what each figure was measured on. On the extracted core, the drawn cells (cosira_gm, cosira_quad, cosira_cmfb) are simulated from Magic's extraction with each device's fingers folded, and the load, bias, LO buffer and coils from their schematics with estimated wire loads; signoff's status calls such a mixed netlist the schematic. The noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -43,14 +43,14 @@ From the run `bash .ci/run` (make check: the core drawn and extracted, pytest, t
 | Output common mode from reference, LO running, every mismatch sample | at most 40 | 5.7247 | mV | slow sample 12 | 0.17201 | 5.7247 | met on the schematic | extracted core |
 | Conversion gain shift from the mismatch-free value, every mismatch sample | at most 1 | 0.3273 | dB | slow sample 13 | 0.0092341 | 0.3273 | met on the schematic | extracted core |
 | LO at the IF output, differential, worst mismatch sample | at most -30 | -45.755 | dBm | slow sample 9 | -83.967 | -45.755 | met on the schematic | extracted core |
-| IIP3, two-tone at 899.5 and 900.5 MHz, model | at least -15 |  | dBm |  |  |  | not measured | model |
+| IIP3, two-tone at 899.5 and 900.5 MHz, model | at least -15 | -9.4218 | dBm | slow | -9.4218 | -6.8058 | met on the schematic | model |
 | Power from the supply, LO buffer included | at most 9 | 5.9196 | mW | typical | 5.9196 | 5.9196 | met on the schematic | extracted core |
 | Differential S11 at 900 MHz | at most -10 | -11.702 | dB | slow_hot | -20.049 | -11.702 | met on the schematic (stretch) | extracted core |
 | DSB noise figure estimate at typical | at most 9 | 4.2935 | dB | typical | 4.2935 | 4.2935 | met on the schematic (stretch) | extracted core |
 | Conversion gain at the typical corner alone | at least 12 | 16.429 | dB | typical | 16.429 | 16.429 | met on the schematic | extracted core |
 | Common-mode feedback loop phase margin | at least 45 | 56.915 | deg | slow | 56.915 | 71.038 | met on the schematic | extracted core |
 | From supply ramp to LO buffer swinging and output common mode settled | at most 500 | 431 | ns | slow | 313 | 431 | met on the schematic | extracted core |
-| Model against transistors, conversion gain | at most 0.5 |  | dB |  |  |  | not measured | model |
+| Model against transistors, conversion gain | at most 0.5 | 0.40876 | dB | fast | 0.01661 | 0.40876 | met on the schematic | model |
 | Quad current per half over the two-tone peak signal current | at least 3 | 3.2767 |  | fast | 3.2767 | 4.9465 | met on the schematic | extracted core |
 | LO swing at the quad gates, share of the supply | at least 90 | 105 | % | fast | 105 | 108.62 | met on the schematic | extracted core |
 | Saturation margin of transconductors and loads, minimum over the transient, mismatch-free | at least 0 | 158.76 | mV | slow_hot | 158.76 | 377.66 | met on the schematic | extracted core |
@@ -58,6 +58,13 @@ From the run `bash .ci/run` (make check: the core drawn and extracted, pytest, t
 | N+ areas outside NWell with a part further than 20 um from a substrate tie (LU.b), drawn cells | at most 0 | 0 |  | typical | 0 | 0 | met | drawn GDS |
 | Spaces below the wide-line rules of Metal1 to Metal5 and TopMetal2, drawn cells | at most 0 | 0 |  | typical | 0 | 0 | met | drawn GDS |
 <!-- end of results -->
+
+The IIP3 row is judged on the Verilog-A model, as the specification asks. The
+transistor two-tones of make twotone (doc/twotone.rst) gave -5.6 dBm at typical
+and -10.2 dBm at slow at -40 dBm a tone, also above -15 dBm. The model reads
+2.2 dB under them at typical and 1.05 dB over them at slow, so the agreement
+within 1 dB that the plan asks for is not met; it stands in signoff/pending.
+The datasheet (doc/datasheet.md) is generated from the same CI run.
 
 ## Use
 
