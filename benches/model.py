@@ -15,7 +15,7 @@ from cosira_meas import mixer, netlist, spice, tones, twotone, waveform
 
 ROOT = Path.cwd()
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
-NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+NMOS = "sg13_lv_nmos"
 LO_EMF = 0.4472
 RF_EMF_40DBM = 4.472e-3
 
