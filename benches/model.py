@@ -314,12 +314,13 @@ def transconductor(text):
     fitted["vx"] = tones.mean(low["x"])
     fitted["cm_offset"] = tones.mean((low["if_p"] + low["if_n"]) / 2 - low["vcm_ref"])
 
-    # the on switch seen from its drain (gds) at its operating point; seen from x, 1 / (gm + gds)
+    # the on switch seen from its drain (gds) at its operating point; 1 / (gm + gds) is printed
+    # beside the rsw that the quad's own sweep gives
     fitted["rout"] = 1 / tones.mean(low["gds_switch"])
     print(f"switch_source_resistance_op = {1 / tones.mean(low['gm_switch'] + low['gds_switch']):.6g}")
 
     # node x's loading at the probe: the transconductor's output admittance, the wire between
-    # blocks, and the quad's own capacitance at its sources (its terminal current less its channels')
+    # blocks, and the quad's own capacitance at its sources (from the .ac run of the quad alone)
     omega = 2 * np.pi * PROBE
     vx = tones.phasor(low["time"], low["x"], PROBE)
     admittance = -tones.phasor(low["time"], low["i_gm"], PROBE) / vx
@@ -392,7 +393,7 @@ def commutation(text):
     data = waveform.read_wrdata(FOLDER / "commutation.dat", names)
     start = data["time"][-1] - 10e-9
     window = {}
-    for vector in ("lo_in_p", "lo_in_n", "x_p", "if_p", "if_n", "on_p", "on_n"):
+    for vector in ("lo_in_p", "lo_in_n", "on_p", "on_n"):
         window["time"], window[vector] = waveform.resample(data["time"], data[vector], start, 1e-9, 10, 20000)
     total = window["on_p"] + window["on_n"]
     if np.min(total) <= 0:
