@@ -1,26 +1,37 @@
-"""cosira_cmfb: interdigitated input pair and tails, PMOS mirror in its n-well, rppd between the tails."""
+import klayout.db as db
 
-TRACK = 0.38
-PAD = 0.29
-GAP = 0.7
+from kit import STRAP_CONTACT, VIA_RULES, grid
+
 PAIR_ORDER = "dABBAABBAd"
-TAIL_DRAINS = ["tail_p", "tail_n", "tail_n", "tail_p"]
+PAIR_NETS = {"A": ("tail_p", "mirror", "cm"), "B": ("tail_n", "ctrl", "vref")}
+PAIR_TRACKS = ("tail_p", "tail_n", "mirror", "ctrl")
+TAIL_DRAINS = ("tail_p", "tail_n", "tail_n", "tail_p")
+
+# mirror fingers a b b a: drains on the outer stripes (mirror) and the middle one (ctrl), so ctrl
+# has a single drain stripe
+MIRROR_STRIPES = {0: "mirror", 1: "vdd", 2: "ctrl", 3: "vdd", 4: "mirror"}
+
+TRACK = 0.38  # metal2 and metal3, under the 0.39 um width where the wide-metal space starts
+
+# port pads, with cm and vref one above the other at the left edge
+PAD = 1.5
+PAD_SPACE = 0.5
+MARGIN = 2.5  # left of the pair, for the vss column and the cm and vref pads
+
+# ptap1 strips, spaces between rows and between pair units, n-well
+TAP = 1.0
+ROW_GAP = 0.8
+UNIT_GAP = 0.7
+WELL_OVER = 0.6
+WELL_TAP_GAP = 1.0
+
+VIA = VIA_RULES["Via1"]
+STUB = VIA[0] + 2 * VIA[2]
+STACK = 2 * VIA[0] + VIA[1] + 2 * VIA[2]
 
 
-def stripes(x, fingers, length):
-    """centres of the source and drain stripes of a PCell placed at x"""
-    return [x + 0.15 + k * (length + 0.38) for k in range(fingers + 1)]
-
-
-def gates(x, fingers, length):
-    """left and right edges of each gate finger"""
-    return [(x + 0.34 + k * (length + 0.38), x + 0.34 + length + k * (length + 0.38)) for k in range(fingers)]
-
-
-def gate_strap(d, cell, x1, x2, top, reach=0.4):
-    d.box(cell, "GatPoly", x1, top + 0.07, x2, top + 0.67)
-    d.cuts(cell, "Cont", x1, top + 0.25, x2, top + 0.65)
-    d.box(cell, "Metal1", x1, top + 0.25, x2, top + 0.25 + reach)
+def extent(d, device, layer):
+    return device.dbbox_per_layer(d.layer(layer))
 
 
 def track(d, cell, layer, x1, x2, centre):
@@ -28,25 +39,28 @@ def track(d, cell, layer, x1, x2, centre):
 
 
 def drop(d, cell, x, centre):
-    """Via1 from a stripe at x to the Metal2 track at centre"""
-    d.box(cell, "Metal1", x - PAD / 2, centre - TRACK / 2, x + PAD / 2, centre + TRACK / 2)
-    d.cuts(cell, "Via1", x - PAD / 2, centre - TRACK / 2, x + PAD / 2, centre + TRACK / 2)
+    """Via1 from a stripe at x to the Metal2 track at centre."""
+    d.box(cell, "Metal1", x - STUB / 2, centre - TRACK / 2, x + STUB / 2, centre + TRACK / 2)
+    d.cuts(cell, "Via1", x - STUB / 2, centre - TRACK / 2, x + STUB / 2, centre + TRACK / 2)
 
 
 def riser(d, cell, x, y1, y2, taps):
-    """Metal3 column at x from y1 to y2, with a Via2 onto each Metal2 track centre in taps"""
-    d.box(cell, "Metal3", x - TRACK / 2, min(y1, y2), x + TRACK / 2, max(y1, y2))
+    """Metal3 column at x from y1 to y2, with a Via2 onto each Metal2 track centre in taps."""
+    d.box(cell, "Metal3", x - TRACK / 2, y1, x + TRACK / 2, y2)
     for centre in taps:
         d.cuts(cell, "Via2", x - TRACK / 2, centre - TRACK / 2, x + TRACK / 2, centre + TRACK / 2)
 
 
-def tie_gate(d, cell, stripe, gate, top):
-    """gate strap joined to an outer stripe over the top of the Activ"""
-    x1, x2 = min(stripe - 0.08, gate[0]), max(stripe + 0.08, gate[1])
-    d.box(cell, "GatPoly", gate[0], top + 0.07, gate[1], top + 0.67)
-    d.cuts(cell, "Cont", gate[0], top + 0.25, gate[1], top + 0.65)
-    d.box(cell, "Metal1", x1, top + 0.25, x2, top + 0.65)
-    d.box(cell, "Metal1", stripe - 0.08, top, stripe + 0.08, top + 0.25)
+def tie(d, cell, mos, strap, stripes, width):
+    """Join a gate strap above the diffusion to the stripes of the given indices."""
+    for index in stripes:
+        x = mos.stripes[index]
+        d.box(cell, "Metal1", min(x - width / 2, strap[0]), strap[1], max(x + width / 2, strap[2]), strap[3])
+        d.box(cell, "Metal1", x - width / 2, mos.top, x + width / 2, strap[1])
+
+
+def span(positions):
+    return min(positions) - STUB / 2, max(positions) + STUB / 2
 
 
 def draw(d):
@@ -54,114 +68,159 @@ def draw(d):
     unit = d.device("nmos", w="12u", l="2u", ng=2)
     dummy = d.device("nmos", w="6u", l="2u", ng=1)
     tails = d.device("nmos", w="40u", l="2u", ng=10)
-    mirror = d.device("pmos", w="10u", l="1u", ng=2)
+    mirror = d.device("pmos", w="20u", l="1u", ng=4)
     resistor = d.device("rppd", w="1u", l="35u", b=0)
+    stripe = min(shape.dbox.width() for shape in unit.shapes(d.layer("Metal1")).each())
+    devices = {"d": dummy, "A": unit, "B": unit}
+    pair_width = sum(extent(d, devices[name], "Activ").width() for name in PAIR_ORDER)
+    pair_width += (len(PAIR_ORDER) - 1) * UNIT_GAP
+    strip = d.device("ptap1", w=f"{MARGIN + pair_width:.2f}u", l=f"{TAP:g}u")
+    strip_activ, strip_metal = extent(d, strip, "Activ"), extent(d, strip, "Metal1")
 
-    # rows, bottom up
-    pair_width = 2 * 2.68 + 8 * 5.06 + 9 * GAP
-    centre = pair_width / 2
-    left = -2.5
-    tap_low = 0.0
-    tail_y = 1.8
-    resistor_y = 7.4
-    tap_high = 9.4
-    pair_y = 11.2
-    mirror_y = 19.8
+    # substrate tie along the bottom
+    x0, y0 = -strip.dbbox().left, -strip.dbbox().bottom
+    outline = d.place(top, strip, x0, y0)
+    low = strip_metal.moved(x0, y0)
+    low_top = y0 + strip_activ.top
+    pair_left = x0 + strip_activ.left + MARGIN
+    centre = pair_left + pair_width / 2
 
-    # substrate ties
-    strip = d.device("ptap1", w=f"{pair_width - left:.2f}u", l="1u")
-    vss_x = left + 1.0
-    for y in (tap_low, tap_high):
-        d.place(top, strip, left, y)
-        d.stack(top, "Metal1", "Metal3", vss_x - TRACK / 2, y + 0.1, vss_x + TRACK / 2, y + 0.9)
-    d.box(top, "Metal3", vss_x - TRACK / 2, tap_low + 0.1, vss_x + TRACK / 2, tap_high + 0.9)
-    d.label(top, "Metal1", "vss", left + 0.5, tap_low + 0.5)
+    # tails: one ten-finger device with dummy end fingers, drains tail_p tail_n tail_n tail_p
+    tail = d.mos(top, tails, grid(centre - extent(d, tails, "Activ").center().x), low_top + ROW_GAP)
+    last = len(tail.gates) - 1
+    for gate, outer in ((0, 0), (last, last + 1)):
+        tie(d, top, tail, d.gate_strap(top, tail, +1, first=gate, last=gate), [outer], stripe)
+    bias_strap = d.gate_strap(top, tail, +1, first=1, last=last - 1)
+    tail_tracks = {net: tail.bottom + (index + 0.5) * (tail.top - tail.bottom) / 2
+                   for index, net in enumerate(("tail_p", "tail_n"))}
+    drains = iter(TAIL_DRAINS)
+    for index, x in enumerate(tail.stripes):
+        if index % 2 or index in (0, last + 1):
+            d.box(top, "Metal1", x - stripe / 2, low.bottom, x + stripe / 2, tail.bottom)
+        else:
+            drop(d, top, x, tail_tracks[next(drains)])
 
-    # tails: one ten-finger device, end fingers as dummies, drains tail_p tail_n tail_n tail_p
-    tail_x = centre - 24.1 / 2
-    d.place(top, tails, tail_x, tail_y)
-    tail_top = tail_y + 4.0
-    tail_stripes = stripes(tail_x, 10, 2.0)
-    tail_gates = gates(tail_x, 10, 2.0)
-    tail_tracks = {"tail_p": tail_y + 1.0, "tail_n": tail_y + 3.0}
-    tie_gate(d, top, tail_stripes[0], tail_gates[0], tail_top)
-    tie_gate(d, top, tail_stripes[10], tail_gates[9], tail_top)
-    gate_strap(d, top, tail_gates[1][0], tail_gates[8][1], tail_top)
-    for k in (0, 1, 3, 5, 7, 9, 10):
-        d.box(top, "Metal1", tail_stripes[k] - 0.08, tap_low + 0.5, tail_stripes[k] + 0.08, tail_y)
-    for k, net in zip((2, 4, 6, 8), TAIL_DRAINS):
-        drop(d, top, tail_stripes[k], tail_tracks[net])
-    bias_track = tail_top + 0.25 + 0.19
-    track(d, top, "Metal2", tail_gates[1][0], tail_gates[8][1], bias_track)
-    for x1, x2 in tail_gates[1:9]:
+    # bias_tail over the strap, out to a pad on the right edge
+    bias_track = (bias_strap[1] + bias_strap[3]) / 2
+    right = outline.right
+    track(d, top, "Metal2", bias_strap[0], right, bias_track)
+    for x1, x2 in tail.gates[1:last]:
         d.cuts(top, "Via1", x1, bias_track - TRACK / 2, x2, bias_track + TRACK / 2)
-    d.label(top, "Metal2", "bias_tail", centre, bias_track)
+    pad = (right - PAD, bias_track - PAD / 2, right, bias_track + PAD / 2)
+    d.box(top, "Metal3", *pad)
+    d.cuts(top, "Via2", pad[0], bias_track - TRACK / 2, pad[2], bias_track + TRACK / 2)
+    d.label(top, "Metal3", "bias_tail", grid(right - PAD / 2), grid(bias_track))
 
-    # degeneration resistor, turned to lie along the rows
-    resistor_x = centre + 17.5
-    d.place(top, resistor, resistor_x, resistor_y, rotation=90)
-    heads = {"tail_p": resistor_x - 35.28, "tail_n": resistor_x + 0.28}
-    for x in heads.values():
-        d.stack(top, "Metal1", "Metal3", x - 0.15, resistor_y + 0.02, x + 0.15, resistor_y + 0.98)
-    for net in tail_tracks:
-        track(d, top, "Metal2", heads["tail_p"] - TRACK / 2, heads["tail_n"] + TRACK / 2, tail_tracks[net])
+    # degeneration resistor, turned to lie along the rows, with its heads stacked to metal3
+    turn = db.DCplxTrans(1.0, 90, False, 0, 0)
+    body = turn * resistor.dbbox()
+    placement = db.DCplxTrans(1.0, 90, False, grid(centre - body.center().x),
+                              grid(bias_track + TRACK / 2 + ROW_GAP - body.bottom))
+    d.place(top, resistor, placement.disp.x, placement.disp.y, rotation=90)
+    heads = sorted((placement * shape.dbox for shape in resistor.shapes(d.layer("Metal1")).each()),
+                   key=lambda box: box.left)
+    heads = dict(zip(("tail_p", "tail_n"), heads))
+    for head in heads.values():
+        d.stack(top, "Metal1", "Metal3", head.left, head.bottom, head.right, head.top)
+    for level in tail_tracks.values():
+        track(d, top, "Metal2", heads["tail_p"].left, heads["tail_n"].right, level)
 
-    # input pair, ABBA ABBA between two dummies
-    pair_tracks = {"tail_p": pair_y + 0.75, "tail_n": pair_y + 2.25, "mirror": pair_y + 3.75, "ctrl": pair_y + 5.25}
-    pair_top = pair_y + 6.0
-    cm_track = pair_top + 0.25 + 0.19
-    vref_track = cm_track + 0.65
-    x = 0.0
-    for name in PAIR_ORDER:
+    # second substrate tie, and vss on metal3 along the bottom and up the left edge
+    high_y = (placement * resistor.dbbox()).top + ROW_GAP - strip_activ.bottom
+    d.place(top, strip, x0, high_y)
+    high = strip_metal.moved(x0, high_y)
+    d.stack(top, "Metal1", "Metal3", low.left, low.bottom, low.right, low.top)
+    d.box(top, "Metal3", outline.left, outline.bottom, outline.right, outline.bottom + PAD)
+    d.stack(top, "Metal1", "Metal3", high.left, high.bottom, outline.left + PAD, high.top)
+    d.box(top, "Metal3", outline.left, outline.bottom, outline.left + PAD, high.top)
+    d.label(top, "Metal3", "vss", grid(centre), grid(outline.bottom + PAD / 2))
+
+    # input pair, ABBA ABBA between two dummies, gates on cm and vref tracks above it
+    pair_y = high_y + strip_activ.top + ROW_GAP
+    pair_height = extent(d, unit, "Activ").height()
+    pair_tracks = {net: pair_y + (index + 0.5) * pair_height / len(PAIR_TRACKS)
+                   for index, net in enumerate(PAIR_TRACKS)}
+    gate_tracks = {"cm": pair_y + pair_height + STRAP_CONTACT[0] + TRACK / 2}
+    gate_tracks["vref"] = gate_tracks["cm"] + PAD + PAD_SPACE
+    reach = {net: [] for net in list(PAIR_TRACKS) + list(gate_tracks)}
+    x = pair_left
+    for position, name in enumerate(PAIR_ORDER):
+        mos = d.mos(top, devices[name], x, pair_y)
         if name == "d":
-            d.place(top, dummy, x, pair_y)
-            xs = stripes(x, 1, 2.0)
-            outer = xs[0] if x == 0.0 else xs[1]
-            tie_gate(d, top, outer, gates(x, 1, 2.0)[0], pair_top)
-            for stripe in xs:
-                d.box(top, "Metal1", stripe - 0.08, tap_high + 0.5, stripe + 0.08, pair_y)
-            x += 2.68 + GAP
-            continue
-        d.place(top, unit, x, pair_y)
-        xs = stripes(x, 2, 2.0)
-        source, drain, gate_track = ("tail_p", "mirror", cm_track) if name == "A" else ("tail_n", "ctrl", vref_track)
-        for stripe in (xs[0], xs[2]):
-            drop(d, top, stripe, pair_tracks[source])
-        drop(d, top, xs[1], pair_tracks[drain])
-        x1, x2 = gates(x, 2, 2.0)[0][0], gates(x, 2, 2.0)[1][1]
-        gate_strap(d, top, x1, x2, pair_top, reach=gate_track + TRACK / 2 - pair_top - 0.25)
-        d.cuts(top, "Via1", x1, gate_track - TRACK / 2, x2, gate_track + TRACK / 2)
-        x += 5.06 + GAP
-    for centre_y in pair_tracks.values():
-        track(d, top, "Metal2", 0.0, pair_width, centre_y)
-    track(d, top, "Metal2", 0.0, pair_width, cm_track)
-    track(d, top, "Metal2", 0.0, pair_width, vref_track)
-    d.label(top, "Metal2", "cm", 0.5, cm_track)
-    d.label(top, "Metal2", "vref", 0.5, vref_track)
+            outer = 0 if position == 0 else len(mos.stripes) - 1
+            tie(d, top, mos, d.gate_strap(top, mos, +1), [outer], stripe)
+            for stripe_x in mos.stripes:
+                d.box(top, "Metal1", stripe_x - stripe / 2, high.bottom, stripe_x + stripe / 2, mos.bottom)
+        else:
+            source, drain, gate = PAIR_NETS[name]
+            for index, stripe_x in enumerate(mos.stripes):
+                net = drain if index % 2 else source
+                drop(d, top, stripe_x, pair_tracks[net])
+                reach[net].append(stripe_x)
+            level = gate_tracks[gate]
+            strap = d.gate_strap(top, mos, +1, reach=level + TRACK / 2 - mos.top - STRAP_CONTACT[0])
+            d.cuts(top, "Via1", strap[0], level - TRACK / 2, strap[2], level + TRACK / 2)
+            reach[gate] += [strap[0], strap[2]]
+        x = mos.box.right + UNIT_GAP
 
     # tail risers through the resistor heads
-    for net, x in heads.items():
-        riser(d, top, x, tail_tracks[net] - TRACK / 2, pair_tracks[net] + TRACK / 2,
-              [tail_tracks[net], pair_tracks[net]])
+    for net, head in heads.items():
+        x = head.center().x
+        levels = [tail_tracks[net], pair_tracks[net]]
+        riser(d, top, x, levels[0] - TRACK / 2, levels[1] + TRACK / 2, levels)
+        reach[net].append(x)
 
-    # pmos mirror: drain and gate mirror, shared vdd source, drain ctrl
-    mirror_x = centre - 3.06 / 2
-    d.place(top, mirror, mirror_x, mirror_y)
-    mirror_top = mirror_y + 5.0
-    mirror_stripes = stripes(mirror_x, 2, 1.0)
-    mirror_gates = gates(mirror_x, 2, 1.0)
-    tie_gate(d, top, mirror_stripes[0], (mirror_gates[0][0], mirror_gates[1][1]), mirror_top)
-    tap_x = mirror_x + 3.06 + 1.0
-    d.place(top, d.device("ntap1", w="1u", l="5u"), tap_x, mirror_y)
-    d.box(top, "NWell", mirror_x - 0.6, mirror_y - 0.6, tap_x + 1.6, mirror_top + 1.0)
-    vdd_track = mirror_y + 0.8
-    track(d, top, "Metal2", mirror_stripes[1] - PAD / 2, tap_x + 0.92, vdd_track)
-    drop(d, top, mirror_stripes[1], vdd_track)
-    d.cuts(top, "Via1", tap_x + 0.08, vdd_track - TRACK / 2, tap_x + 0.92, vdd_track + TRACK / 2)
-    d.label(top, "Metal2", "vdd", tap_x + 0.5, vdd_track)
-    for net, stripe in (("mirror", mirror_stripes[0]), ("ctrl", mirror_stripes[2])):
-        d.stack(top, "Metal1", "Metal3", stripe - PAD / 2, mirror_y + 3.2, stripe + PAD / 2, mirror_y + 4.2)
-        riser(d, top, stripe, pair_tracks[net] - TRACK / 2, mirror_y + 4.2, [pair_tracks[net]])
-    d.label(top, "Metal3", "ctrl", mirror_stripes[2], mirror_y + 2.0)
+    # cm and vref tracks out to pads on the left edge
+    for net, level in gate_tracks.items():
+        track(d, top, "Metal2", outline.left, max(reach[net]), level)
+        pad = (outline.left, level - PAD / 2, outline.left + PAD, level + PAD / 2)
+        d.box(top, "Metal3", *pad)
+        d.cuts(top, "Via2", pad[0], level - TRACK / 2, pad[2], level + TRACK / 2)
+        d.label(top, "Metal3", net, grid(outline.left + PAD / 2), grid(level))
 
+    # pmos mirror in its n-well with the well tap at its right
+    mirror_activ = extent(d, mirror, "Activ")
+    mirror_y = gate_tracks["vref"] + TRACK / 2 + ROW_GAP + WELL_OVER - mirror_activ.bottom
+    mirror_x = grid(centre - mirror_activ.center().x)
+    load = d.mos(top, mirror, mirror_x, mirror_y)
+    strap = d.gate_strap(top, load, +1)
+    tie(d, top, load, strap, [index for index, net in MIRROR_STRIPES.items() if net == "mirror"], stripe)
+    well_tap = d.device("ntap1", w="1u", l=f"{mirror_activ.height():g}u")
+    tap_activ = extent(d, well_tap, "Activ")
+    tap_x = mirror_x + mirror_activ.right + WELL_TAP_GAP - tap_activ.left
+    d.place(top, well_tap, tap_x, mirror_y)
+    tap_metal = extent(d, well_tap, "Metal1").moved(tap_x, mirror_y)
+    well = (mirror_x + mirror_activ.left - WELL_OVER, load.bottom - WELL_OVER,
+            tap_x + tap_activ.right + WELL_OVER, strap[3] + WELL_OVER)
+    d.box(top, "NWell", *well)
+    height = well[3]  # the cell's top edge
+
+    # vdd: sources to a metal2 track into the tap, and the tap up to a metal3 pad on the top edge
+    vdd_track = load.bottom + (load.top - load.bottom) / 4
+    drain_level = load.bottom + 3 * (load.top - load.bottom) / 4
+    sources = [load.stripes[index] for index, net in MIRROR_STRIPES.items() if net == "vdd"]
+    track(d, top, "Metal2", min(sources) - STUB / 2, tap_metal.right, vdd_track)
+    for x in sources:
+        drop(d, top, x, vdd_track)
+    d.stack(top, "Metal1", "Metal3", tap_metal.left, tap_metal.bottom, tap_metal.right, tap_metal.top)
+    tap_centre = tap_metal.center().x
+    d.box(top, "Metal3", tap_centre - PAD / 2, tap_metal.bottom, tap_centre + PAD / 2, height)
+    d.label(top, "Metal3", "vdd", grid(tap_centre), grid(height - PAD / 2))
+
+    # mirror and ctrl drains down to the pair, ctrl also up to a pad on the top edge
+    for net in ("mirror", "ctrl"):
+        x = load.stripes[min(index for index, name in MIRROR_STRIPES.items() if name == net)]
+        y1, y2 = drain_level - STACK / 2, drain_level + STACK / 2
+        d.stack(top, "Metal1", "Metal3", x - STUB / 2, y1, x + STUB / 2, y2)
+        riser(d, top, x, pair_tracks[net] - TRACK / 2, y2, [pair_tracks[net]])
+        reach[net].append(x)
+    ctrl_x = reach["ctrl"][-1]
+    d.box(top, "Metal3", ctrl_x - TRACK / 2, drain_level, ctrl_x + TRACK / 2, height)
+    d.box(top, "Metal3", ctrl_x - PAD / 2, height - PAD, ctrl_x + PAD / 2, height)
+    d.label(top, "Metal3", "ctrl", grid(ctrl_x), grid(height - PAD / 2))
+
+    # pair tracks over the drops and risers that use them
+    for net in PAIR_TRACKS:
+        x1, x2 = span(reach[net])
+        track(d, top, "Metal2", x1, x2, pair_tracks[net])
     return top

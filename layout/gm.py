@@ -1,154 +1,369 @@
-from kit import grid
+"""cosira_gm: both halves' transconductors in two common-centroid rows, couplings at the outer edges."""
 
-PITCH = 0.58
-HALF_WIDTH = 86.0
-X_BUS_Y = 51.2
-DEVICE_X = 60.0
-BUS = 3.5
+import klayout.db as db
 
-# outer column: couplings, then feeds and gate stacks, then devices
-COUPLING_X = 1.0
-RESISTOR_X = 52.5
-CONNECTOR_X = (55.3, 58.8)
-STACK_X = (57.0, 59.5)
+from kit import VIA_RULES, grid
 
+# a b b a in each row between two dummies, the p half outermost
+ROW = ("p", "n", "n", "p")
 
-def fingers(d, cell, device, x, y, count, height, outward):
-    """A transistor strapped toward outward (-1 below, +1 above); returns its gate stack."""
-    d.place(cell, device, x, y)
-    top = y + height
-    edge = y if outward < 0 else top
+# lanes past the gate straps, nearest first, source lanes sized for 2 mA
+GATE_LANE = 1.0
+SOURCE_LANE = 2.0
+NMOS_LANES = (("gn_p", GATE_LANE), ("gn_n", GATE_LANE), ("sn_p", SOURCE_LANE), ("sn_n", SOURCE_LANE))
+PMOS_LANES = (("gp_p", GATE_LANE), ("gp_n", GATE_LANE), ("sp_p", SOURCE_LANE), ("sp_n", SOURCE_LANE))
+LANE_START = 0.9
 
-    # gate strap
-    first, last = x + 0.34, x + 0.54 + PITCH * (count - 1)
-    poly = sorted((edge + outward * 0.07, edge + outward * 0.57))
-    contact = sorted((edge + outward * 0.25, edge + outward * 0.57))
-    metal = sorted((edge + outward * 0.25, edge + outward * 0.9))
-    d.box(cell, "GatPoly", first, poly[0], last, poly[1])
-    d.cuts(cell, "Cont", first, contact[0], last, contact[1])
-    d.box(cell, "Metal1", STACK_X[0], metal[0], last, metal[1])
-    stack = (STACK_X[0], edge + outward * 0.35 - 1.25, STACK_X[1], edge + outward * 0.35 + 1.25)
-    d.stack(cell, "Metal1", "Metal5", *stack)
+# spacing, bias lines, port pads, hubs for 2 x 2 topvia1, metal5 reach into a plate
+SPACE = 0.5
+LINE = 0.6
+PAD = 1.6
+HUB = 2.4
+OVERLAP = 1.0
 
-    # each stripe takes its vias at the end nearest its own bus, so that drain and
-    # source metal barely run side by side and node x stays small
-    for k in range(count + 1):
-        center = x + 0.15 + PITCH * k
-        left, right = center - 0.145, center + 0.145
-        source = k % 2 == 0
-        toward = outward if source else -outward
-        reach = 2.0 if source else 1.1
-        if toward < 0:
-            vias, metal = (y, y + 0.77), (y - reach, y + 0.77)
-        else:
-            vias, metal = (top - 0.77, top), (top - 0.77, top + reach)
-        d.box(cell, "Metal1", left, vias[0], right, vias[1])
-        d.cuts(cell, "Via1", left, vias[0], right, vias[1])
-        d.box(cell, "Metal2", left, metal[0], right, metal[1])
-    return stack
+# x lanes and risers, 0.8 um for the quad's 0.6 mA
+X_LANE = 1.0
+RISER = 0.8
+RISER_OFFSET = 2.0
+SOURCE_OFFSET = (SPACE + SOURCE_LANE) / 2
 
+# slot gaps wide enough for the risers
+DUMMY_GAP = 0.6
+GAP = 1.6
+CENTRE_GAP = 5.4
 
-def gate_feed(d, cell, resistor, stack, outward):
-    """The rppd beside a gate stack; returns the y where its bias run starts."""
-    level = stack[1] + 1.25 + outward * 0.225
-    origin = level - 19.28 if outward < 0 else level + 0.28
-    near, far = (origin + 19.13, origin - 0.43) if outward < 0 else (origin - 0.43, origin + 19.13)
-    d.place(cell, resistor, RESISTOR_X, origin)
-    d.box(cell, "Metal1", RESISTOR_X, near, stack[0] + 0.5, near + 0.3)
-    d.stack(cell, "Metal1", "Metal2", RESISTOR_X, far, RESISTOR_X + 1.0, far + 0.3)
-    return far + 0.3 if outward < 0 else far
+# nmos to pmos diffusion, room for the tie strip and x lanes
+MIDDLE = 2.6
+TIE = 0.5
+
+# metal5 spacing above M5.f
+STRIP_CLEARANCE = 0.8
+COUPLING_GAP = 1.2
+CAP_SPACE = 1.2
+
+# topmetal1 width, space and topvia1 inset (TM1.a, TM1.b, TV1.d)
+TOP_WIDTH = 1.8
+TOP_SPACE = 1.64
+TOP_VIA_INSET = 0.32
+
+VIA = VIA_RULES["Via1"]
+STUB = VIA[0] + 2 * VIA[2]
+STRIPE_VIAS = 2 * VIA[0] + VIA[1] + 2 * VIA[2]
 
 
-def gate_capacitor(d, cell, capacitor, stack, bus, outward):
-    """The gate capacitor beyond the source bus, top plate back to the gate stack."""
-    near = bus[3] if outward > 0 else bus[1]
-    plate = near + outward * 2.6
-    origin = plate if outward > 0 else plate - 23.0
-    d.place(cell, capacitor, DEVICE_X + 1.0, origin)
-    d.stack(cell, "Metal3", "Metal5", *bus)
-    d.box(cell, "Metal5", DEVICE_X + 2.0, near, DEVICE_X + 22.0, plate + outward * 1.0)
-
-    # top plate to the gate
-    middle = origin + 11.5
-    d.box(cell, "TopMetal1", CONNECTOR_X[0], middle - 2.0, DEVICE_X + 6.0, middle + 2.0)
-    reach = sorted((middle - 2.0, middle + 2.0, stack[1], stack[3]))
-    d.box(cell, "TopMetal1", CONNECTOR_X[0], reach[0], CONNECTOR_X[1], reach[-1])
-    d.cuts(cell, "TopVia1", CONNECTOR_X[0] + 0.32, stack[1] + 0.32, CONNECTOR_X[1] - 0.32, stack[3] - 0.32)
+def shapes(d, device, layer):
+    return sorted((s.dbox for s in device.shapes(d.layer(layer)).each()), key=lambda b: (b.bottom, b.left))
 
 
-def half(d):
-    """The p half, with the symmetry axis on its right edge."""
-    cell = d.cell("cosira_gm_half")
-    nmos = d.device("nmos", w="60u", l="0.2u", ng=40)
-    pmos = d.device("pmos", w="74u", l="0.2u", ng=37)
-    coupling = d.device("cmim", w="49u", l="49u")
-    gate = d.device("cmim", w="23u", l="23u")
-    resistor = d.device("rppd", w="1u", l="19u", b=0)
+def extent(d, device, layer):
+    return device.dbbox_per_layer(d.layer(layer))
 
-    # node x bus between the two devices
-    x_bus = (DEVICE_X, X_BUS_Y - BUS / 2, HALF_WIDTH - 1.0, X_BUS_Y + BUS / 2)
-    d.stack(cell, "Metal2", "Metal3", *x_bus)
 
-    nmos_y = x_bus[1] - 0.6 - 1.5
-    pmos_y = x_bus[3] + 0.6
-    sn_bus = (DEVICE_X, nmos_y - 1.5 - BUS, DEVICE_X + 0.3 + PITCH * 40, nmos_y - 1.5)
-    sp_bus = (DEVICE_X, pmos_y + 3.5, DEVICE_X + 0.3 + PITCH * 37, pmos_y + 3.5 + BUS)
-    d.stack(cell, "Metal2", "Metal3", *sn_bus)
-    d.stack(cell, "Metal2", "Metal3", *sp_bus)
+def lanes(edge, side, specs):
+    """{net: (y1, y2)} of lanes stacked from edge toward side (+1 up, -1 down)."""
+    found, y = {}, edge + side * LANE_START
+    for net, width in specs:
+        found[net] = tuple(sorted((y, y + side * width)))
+        y += side * (width + SPACE)
+    return found
 
-    gn = fingers(d, cell, nmos, DEVICE_X, nmos_y, 40, 1.5, -1)
-    gp = fingers(d, cell, pmos, DEVICE_X, pmos_y, 37, 2.0, +1)
 
-    # couplings on the outer edge, top plates joined for the input
-    lower = d.place(cell, coupling, COUPLING_X, X_BUS_Y - 50.2)
-    upper = d.place(cell, coupling, COUPLING_X, X_BUS_Y + 1.2)
-    d.box(cell, "TopMetal1", COUPLING_X + 4.0, lower.top - 1.2, COUPLING_X + 45.0, upper.bottom + 1.2)
-    d.box(cell, "Metal5", lower.right - 1.0, gn[1], STACK_X[1], gn[3])
-    d.box(cell, "Metal5", upper.right - 1.0, gp[1], STACK_X[1], gp[3])
+def pack(start, items):
+    """{name: (left, right)} of items laid side by side from start, SPACE apart."""
+    found, x = {}, start
+    for name, width in items:
+        found[name] = (x, x + width)
+        x += width + SPACE
+    return found
 
-    gate_capacitor(d, cell, gate, gn, sn_bus, -1)
-    gate_capacitor(d, cell, gate, gp, sp_bus, +1)
-    feeds = (gate_feed(d, cell, resistor, gn, -1), gate_feed(d, cell, resistor, gp, +1))
-    return cell, {"x": x_bus, "sn": sn_bus, "sp": sp_bus, "nmos_y": nmos_y, "pmos_y": pmos_y,
-                  "feeds": feeds, "in": (COUPLING_X + 24.5, X_BUS_Y), "height": upper.top + 0.5}
+
+def via1(d, cell, x, y1, y2):
+    d.box(cell, "Metal1", x - STUB / 2, y1, x + STUB / 2, y2)
+    d.cuts(cell, "Via1", x - STUB / 2, y1, x + STUB / 2, y2)
+
+
+def stub(d, cell, x, start, side, lane):
+    """Metal2 from start toward side across the lane, with its via2 onto the lane."""
+    far = lane[0] if side < 0 else lane[1]
+    d.box(cell, "Metal2", x - STUB / 2, start, x + STUB / 2, far)
+    d.cuts(cell, "Via2", x - STUB / 2, lane[0], x + STUB / 2, lane[1])
+
+
+def riser(d, cell, x, y1, y2, vias):
+    """Metal2 of the riser width from y1 to y2, with via2 arrays over the (y1, y2) spans in vias."""
+    d.box(cell, "Metal2", x - RISER / 2, y1, x + RISER / 2, y2)
+    for low, high in vias:
+        d.cuts(cell, "Via2", x - RISER / 2, low, x + RISER / 2, high)
+
+
+def row(d, cell, device, dummy, slots, y, outward, lanes_out, x_lane, gate, source):
+    """Draw a row with sources and gates out to their lanes and drains in to the x lane.
+
+    Returns the Metal1 column of each dummy."""
+    columns = []
+    for name, centre in slots:
+        part = dummy if name == "dummy" else device
+        mos = d.mos(cell, part, grid(centre - part.dbbox().center().x), y)
+        strap = d.gate_strap(cell, mos, outward)
+        if name == "dummy":
+            columns.append((mos.stripes[0] - STUB / 2, mos.stripes[-1] + STUB / 2))
+            continue
+
+        edge_out, edge_in = mos.edge(outward), mos.edge(-outward)
+        for index, x in enumerate(mos.stripes):
+            if index % 2 == 0:
+                via1(d, cell, x, edge_out, edge_out - outward * STRIPE_VIAS)
+                stub(d, cell, x, edge_out - outward * STRIPE_VIAS, outward, lanes_out[f"{source}_{name}"])
+                continue
+            via1(d, cell, x, edge_in, edge_in + outward * STRIPE_VIAS)
+            stub(d, cell, x, edge_in + outward * STRIPE_VIAS, -outward, x_lane)
+            via1(d, cell, x, strap[1], strap[3])
+            stub(d, cell, x, strap[3] if outward < 0 else strap[1], outward, lanes_out[f"{gate}_{name}"])
+    return columns
 
 
 def draw(d):
     top = d.cell("cosira_gm")
-    cell, sites = half(d)
-    width = 2 * HALF_WIDTH
-    d.place(top, cell, 0, 0)
-    d.place(top, cell, width, 0, rotation=180, mirror=True)
-    height = sites["height"]
-    left, right = DEVICE_X, width - DEVICE_X
+    nmos = d.device("nmos", w="30u", l="0.2u", ng=20)
+    pmos = d.device("pmos", w="36u", l="0.2u", ng=18)
+    nmos_dummy = d.device("nmos", w="3u", l="0.2u", ng=2)
+    pmos_dummy = d.device("pmos", w="4u", l="0.2u", ng=2)
+    coupling = d.device("cmim", w="49u", l="49u")
+    capacitor = d.device("cmim", w="23u", l="23u")
+    feed = d.device("rppd", w="1u", l="19u", b=0)
+    diode = d.device("dantenna", w="0.48u", l="0.48u")
 
-    # substrate tie under the nmos pair, well tie above the pmos pair
-    span = right - left
-    tap_n = sites["sn"][1] - 1.5
-    tap_p = sites["sp"][3] + 0.5
-    d.place(top, d.device("ptap1", w="1u", l=f"{span:g}u"), right, tap_n, rotation=90)
-    d.place(top, d.device("ntap1", w="1u", l=f"{span:g}u"), right, tap_p, rotation=90)
-    d.box(top, "NWell", left - 0.31, sites["pmos_y"] - 0.31, right + 0.31, tap_p + 1.24)
+    # outline and side column
+    coupling_box = coupling.dbbox()
+    height = 2 * coupling_box.height() + COUPLING_GAP
+    edge = coupling_box.width()
+    feed_width = feed.dbbox().width()
+    side = pack(edge + STRIP_CLEARANCE, [("gp_feed", feed_width), ("bias_p", LINE), ("gn_feed", feed_width),
+                                         ("bias_n", LINE), ("sp", SOURCE_LANE), ("hub", HUB)])
+    row_left = side["hub"][1] + SPACE
+    unit = nmos.dbbox().width()
+    dummy_width = nmos_dummy.dbbox().width()
+    half = CENTRE_GAP / 2 + 2 * unit + GAP + DUMMY_GAP + dummy_width
+    centre = grid(row_left + half)
+    width = 2 * centre
+    offsets = {"n": CENTRE_GAP / 2 + unit / 2, "p": CENTRE_GAP / 2 + 1.5 * unit + GAP,
+               "dummy": half - dummy_width / 2}
+    slots = [("dummy", centre - offsets["dummy"])]
+    slots += [(name, centre + (offsets[name] if index >= 2 else -offsets[name])) for index, name in enumerate(ROW)]
+    slots += [("dummy", centre + offsets["dummy"])]
+    slot = {index: (x - unit / 2, x + unit / 2) for index, (_, x) in enumerate(slots)}
+    gap_risers = (slot[1][1] + GAP / 2, slot[4][0] - GAP / 2)
 
-    # bias buses on the bottom and top edges
-    low, high = sites["feeds"]
-    bias_n = (RESISTOR_X, 0.5, width - RESISTOR_X, 2.5)
-    bias_p = (RESISTOR_X, height - 2.5, width - RESISTOR_X, height - 0.5)
-    d.box(top, "Metal2", *bias_n)
-    d.box(top, "Metal2", *bias_p)
-    for x in (RESISTOR_X, width - RESISTOR_X - 1.0):
-        d.box(top, "Metal2", x, bias_n[1], x + 1.0, low)
-        d.box(top, "Metal2", x, high, x + 1.0, bias_p[3])
+    # levels from the top edge down
+    buses = {"bias_p": (height - PAD - SPACE - LINE, height - PAD - SPACE)}
+    buses["bias_n"] = (buses["bias_p"][0] - SPACE - LINE, buses["bias_p"][0] - SPACE)
+    x_n_via = (buses["bias_n"][0] - SPACE - RISER, buses["bias_n"][0] - SPACE)
+    x_p_bus = (x_n_via[0] - SPACE - RISER, x_n_via[0] - SPACE)
+    ntap = d.device("ntap1", w=f"{2 * half:.2f}u", l="1u")
+    ntap_y = x_p_bus[0] - SPACE - extent(d, ntap, "Activ").height()
+    pmos_height = extent(d, pmos, "Activ").height()
+    nmos_height = extent(d, nmos, "Activ").height()
+    reach = LANE_START + sum(w for _, w in PMOS_LANES) + SPACE * (len(PMOS_LANES) - 1)
+    pmos_y = grid(ntap_y - SPACE - reach - pmos_height)
+    nmos_y = grid(pmos_y - MIDDLE - nmos_height)
+    p_lanes = lanes(pmos_y + pmos_height, +1, PMOS_LANES)
+    n_lanes = lanes(nmos_y, -1, NMOS_LANES)
+    x_lane = (pmos_y - X_LANE, pmos_y)
 
-    # ports
-    d.label(top, "Metal2", "bias_n", width / 2, 1.5)
-    d.label(top, "Metal2", "bias_p", width / 2, height - 1.5)
-    d.label(top, "Metal1", "vss", width / 2, tap_n + 0.5)
-    d.label(top, "Metal1", "vdd", width / 2, tap_p + 0.5)
-    for suffix, mirror in (("p", lambda x: x), ("n", lambda x: width - x)):
-        for net in ("x", "sn", "sp"):
-            box = sites[net]
-            d.label(top, "Metal3", f"{net}_{suffix}", grid(mirror((box[0] + box[2]) / 2)),
-                    grid((box[1] + box[3]) / 2))
-        d.label(top, "TopMetal1", f"in_{suffix}", mirror(sites["in"][0]), sites["in"][1])
+    # rows
+    n_dummies = row(d, top, nmos, nmos_dummy, slots, nmos_y, -1, n_lanes, x_lane, "gn", "sn")
+    p_dummies = row(d, top, pmos, pmos_dummy, slots, pmos_y, +1, p_lanes, x_lane, "gp", "sp")
+
+    # substrate and well ties
+    tie = d.device("ptap1", w=f"{2 * half:.2f}u", l=f"{TIE}u")
+    tie_metal = extent(d, tie, "Metal1")
+    ntap_metal = extent(d, ntap, "Metal1")
+    tie_middle = grid(nmos_y + nmos_height + (MIDDLE - X_LANE - TIE) / 2)
+    tie_bottom = grid(min(y for y, _ in n_lanes.values()) - SPACE - TIE)
+    for y in (tie_middle, tie_bottom):
+        d.place(top, tie, centre - half, y)
+    for left, right in n_dummies:
+        d.box(top, "Metal1", left, tie_bottom + tie_metal.top, right, tie_middle + tie_metal.bottom)
+    for left, right in p_dummies:
+        d.box(top, "Metal1", left, pmos_y, right, ntap_y + ntap_metal.bottom)
+    well = d.place(top, ntap, centre - half, ntap_y)
+    d.box(top, "NWell", centre - half - DUMMY_GAP, pmos_y + extent(d, pmos, "NWell").bottom,
+          centre + half + DUMMY_GAP, well.top)
+
+    # lanes
+    span = (slot[1][0], slot[4][1])
+    for group in (n_lanes, p_lanes):
+        for net, (y1, y2) in group.items():
+            x1, x2 = span
+            if net in ("gn_p", "gp_p"):
+                x1 = side["hub"][0]
+            if net in ("gn_n", "gp_n"):
+                x2 = width - side["hub"][0]
+            if net == "sp_p":
+                x1 = side["sp"][0]
+            if net == "sp_n":
+                x2 = width - side["sp"][0]
+            d.box(top, "Metal3", x1, y1, x2, y2)
+    d.box(top, "Metal3", slot[1][0], x_lane[0], gap_risers[0] + RISER / 2, x_lane[1])
+    d.box(top, "Metal3", gap_risers[1] - RISER / 2, x_lane[0], slot[4][1], x_lane[1])
+    d.box(top, "Metal3", slot[2][0], x_lane[0], slot[3][1], x_lane[1])
+
+    # x_p joins its outer devices by a bus above the well tie, reached through the a|b gaps,
+    # because a lane across the middle pair would couple it to x_n
+    for x in gap_risers:
+        riser(d, top, x, x_lane[0], x_p_bus[1], (x_lane, x_p_bus))
+    d.box(top, "Metal3", gap_risers[0] - RISER / 2, x_p_bus[0], gap_risers[1] + RISER / 2, x_p_bus[1])
+    x = centre - RISER_OFFSET
+    d.box(top, "Metal3", x - PAD / 2, x_p_bus[0], x + PAD / 2, height)
+    d.label(top, "Metal3", "x_p", x, height - PAD / 2)
+    x = centre + RISER_OFFSET
+    riser(d, top, x, x_lane[0], x_n_via[1], (x_lane, x_n_via))
+    d.box(top, "Metal3", x - PAD / 2, x_n_via[0], x + PAD / 2, height)
+    d.label(top, "Metal3", "x_n", x, height - PAD / 2)
+
+    # sn risers
+    fall = min(y for y, _ in n_lanes.values()) - SPACE
+    for net, sign in (("sn_p", -1), ("sn_n", +1)):
+        x1, x2 = sorted((centre + sign * SPACE / 2, centre + sign * (SPACE / 2 + SOURCE_LANE)))
+        lane = n_lanes[net]
+        if lane[0] > fall + SPACE:
+            d.box(top, "Metal2", x1, fall - SOURCE_LANE, x2, lane[1])
+            d.cuts(top, "Via2", x1, lane[0], x2, lane[1])
+            d.cuts(top, "Via2", x1, fall - SOURCE_LANE, x2, fall)
+            d.box(top, "Metal3", x1, 0, x2, fall)
+        else:
+            d.box(top, "Metal3", x1, 0, x2, lane[1])
+        d.label(top, "Metal3", net, (x1 + x2) / 2, PAD / 2)
+
+    # vss and vdd over the dummies
+    well_metal = (ntap_y + ntap_metal.bottom, ntap_y + ntap_metal.top)
+    for _, x in (slots[0], slots[-1]):
+        d.stack(top, "Metal1", "Metal3", x - PAD / 2, tie_bottom, x + PAD / 2, tie_bottom + TIE)
+        d.box(top, "Metal3", x - PAD / 2, 0, x + PAD / 2, tie_bottom + TIE)
+        d.label(top, "Metal3", "vss", x, PAD / 2)
+        d.stack(top, "Metal1", "Metal3", x - PAD / 2, well_metal[0], x + PAD / 2, well_metal[1])
+        d.box(top, "Metal3", x - PAD / 2, well_metal[0], x + PAD / 2, height)
+        d.label(top, "Metal3", "vdd", x, height - PAD / 2)
+
+    # bias buses and pads
+    for net in ("bias_p", "bias_n"):
+        y1, y2 = buses[net]
+        x1, x2 = side[net]
+        d.box(top, "Metal2", x1, y1, width - x1, y2)
+        d.stack(top, "Metal2", "Metal3", width - x2, y1, width - x1, y2)
+        middle = width - (x1 + x2) / 2
+        d.box(top, "Metal3", middle - PAD / 2, y1, middle + PAD / 2, height)
+        d.label(top, "Metal3", net, middle, height - PAD / 2)
+
+    # gate capacitors below the rows
+    capacitor_box = capacitor.dbbox()
+    capacitor_plate = extent(d, capacitor, "TopMetal1")
+    gn_top = tie_bottom - CAP_SPACE
+    cap_y = {"gn": gn_top - capacitor_box.height(), "gp": gn_top - 2 * capacitor_box.height() - CAP_SPACE}
+    if cap_y["gp"] < PAD + SPACE:
+        raise RuntimeError("the gate capacitors do not fit below the rows")
+
+    coupling_plate = extent(d, coupling, "TopMetal1")
+    heads = shapes(d, feed, "Metal1")
+    contact = shapes(d, diode, "Cont")[0]
+    for half_name, sign in (("p", -1), ("n", +1)):
+        def mirror(x):
+            return x if sign < 0 else width - x
+
+        def across(x1, x2):
+            return sorted((mirror(x1), mirror(x2)))
+
+        def place(device, left, y):
+            """Place device with its box's outer side left um in from this half's outer edge."""
+            box = device.dbbox()
+            x = left - box.left if sign < 0 else width - left - box.right
+            return d.place(top, device, grid(x), grid(y)), db.DVector(grid(x), grid(y))
+
+        # couplings and input
+        lower, _ = place(coupling, 0, -coupling_box.bottom)
+        upper, _ = place(coupling, 0, coupling_box.height() + COUPLING_GAP - coupling_box.bottom)
+        joint = (lower.top - (coupling_box.top - coupling_plate.top) - COUPLING_GAP,
+                 upper.bottom + (coupling_plate.bottom - coupling_box.bottom) + COUPLING_GAP)
+        x1, x2 = across(0, coupling_plate.width())
+        d.box(top, "TopMetal1", x1, joint[0], x2, joint[1])
+        d.label(top, "TopMetal1", f"in_{half_name}", mirror(PAD / 2), (joint[0] + joint[1]) / 2)
+
+        # gate hubs
+        hubs = {}
+        for gate, group in (("gn", n_lanes), ("gp", p_lanes)):
+            y1, y2 = group[f"{gate}_{half_name}"]
+            x1, x2 = across(*side["hub"])
+            hub = (x1, (y1 + y2 - HUB) / 2, x2, (y1 + y2 + HUB) / 2)
+            d.stack(top, "Metal1", "Metal5", *hub)
+            d.cuts(top, "TopVia1", hub[0] + TOP_VIA_INSET, hub[1] + TOP_VIA_INSET,
+                   hub[2] - TOP_VIA_INSET, hub[3] - TOP_VIA_INSET)
+            d.box(top, "TopMetal1", *hub)
+            hubs[gate] = hub
+        hub_middle = (hubs["gn"][0] + hubs["gn"][2]) / 2
+
+        # hubs to couplings
+        gp, gn = hubs["gp"], hubs["gn"]
+        x1, x2 = across(edge - OVERLAP, side["hub"][1])
+        d.box(top, "Metal5", x1, gp[1], x2, gp[3])
+        strip = across(edge + STRIP_CLEARANCE, edge + STRIP_CLEARANCE + HUB)
+        x1, x2 = across(edge + STRIP_CLEARANCE, side["hub"][1])
+        d.box(top, "Metal5", x1, gn[1], x2, gn[3])
+        landing = lower.top - OVERLAP - HUB
+        d.box(top, "Metal5", strip[0], landing, strip[1], gn[3])
+        x1, x2 = across(edge - OVERLAP, edge + STRIP_CLEARANCE + HUB)
+        d.box(top, "Metal5", x1, landing, x2, landing + HUB)
+
+        # feeds, bias lines and diodes
+        for gate, net in (("gn", "bias_n"), ("gp", "bias_p")):
+            hub = hubs[gate]
+            _, origin = place(feed, side[f"{gate}_feed"][0], (hub[1] + hub[3]) / 2 - heads[-1].center().y)
+            upper_head, lower_head = heads[-1].moved(origin), heads[0].moved(origin)
+            x1, x2 = sorted((upper_head.left if sign < 0 else upper_head.right, hub_middle))
+            d.box(top, "Metal1", x1, upper_head.bottom, x2, upper_head.top)
+            spot = mirror(sum(side["sp"]) / 2)
+            d.place(top, diode, grid(spot - contact.center().x), grid(upper_head.center().y - contact.center().y))
+
+            x1, x2 = across(*side[net])
+            d.box(top, "Metal1", min(lower_head.left, x1), lower_head.bottom, max(lower_head.right, x2), lower_head.top)
+            d.cuts(top, "Via1", x1, lower_head.bottom, x2, lower_head.top)
+            d.box(top, "Metal2", x1, lower_head.bottom, x2, buses[net][1])
+
+        # gate capacitor plates
+        for gate in ("gn", "gp"):
+            inner = centre - RISER_OFFSET - PAD / 2 - SPACE
+            placed, origin = place(capacitor, inner - capacitor_box.width(), cap_y[gate] - capacitor_box.bottom)
+            plate = capacitor_plate.moved(origin)
+            plate_in = plate.left + TOP_SPACE if sign < 0 else plate.right - TOP_SPACE
+            near, outer = (placed.right, placed.left) if sign < 0 else (placed.left, placed.right)
+            hub = hubs[gate]
+            if gate == "gn":
+                x1, x2 = sorted((mirror(side["hub"][0]), plate_in))
+                d.box(top, "TopMetal1", x1, plate.top - TOP_SPACE, x2, hub[3])
+
+                # sn tab
+                x = centre + sign * SOURCE_OFFSET
+                y = placed.center().y
+                d.stack(top, "Metal3", "Metal5", x - SOURCE_LANE / 2, y - HUB / 2, x + SOURCE_LANE / 2, y + HUB / 2)
+                x1, x2 = sorted((x, near + sign * OVERLAP))
+                d.box(top, "Metal5", x1, y - HUB / 2, x2, y + HUB / 2)
+                continue
+
+            strap = across(side["hub"][0] - TOP_SPACE - TOP_WIDTH, side["hub"][0] - TOP_SPACE)
+            x1, x2 = sorted((strap[0] if sign < 0 else strap[1], hub_middle))
+            d.box(top, "TopMetal1", x1, hub[1], x2, hub[3])
+            d.box(top, "TopMetal1", strap[0], plate.top - TOP_SPACE, strap[1], hub[3])
+            x1, x2 = sorted((strap[0] if sign < 0 else strap[1], plate_in))
+            d.box(top, "TopMetal1", x1, plate.top - TOP_SPACE, x2, plate.top)
+
+            # sp tab
+            x1, x2 = across(*side["sp"])
+            y = placed.bottom + HUB
+            d.stack(top, "Metal3", "Metal5", x1, y - HUB / 2, x2, y + HUB / 2)
+            x1, x2 = sorted((x1 if sign < 0 else x2, outer - sign * OVERLAP))
+            d.box(top, "Metal5", x1, y - HUB / 2, x2, y + HUB / 2)
+
+        # sp strip
+        x1, x2 = across(*side["sp"])
+        d.box(top, "Metal3", x1, 0, x2, p_lanes[f"sp_{half_name}"][1])
+        d.label(top, "Metal3", f"sp_{half_name}", (x1 + x2) / 2, PAD / 2)
     return top

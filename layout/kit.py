@@ -13,16 +13,34 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "EXTBlock": (111, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "EXTBlock": (111, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
-        "TopMetal1": (126, 25)}
+        "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
+# gate strap beyond the diffusion edge: poly from 0.07 um, contacts from 0.25 um (poly
+# contact to diffusion), 0.4 um of poly with its contact row
+STRAP_POLY = (0.07, 0.67)
+STRAP_CONTACT = (0.25, 0.65)
+
 # via size, space in an array, and metal enclosure on every side
 VIA_RULES = {"Via1": (0.19, 0.29, 0.05), "Via2": (0.19, 0.29, 0.05), "Via3": (0.19, 0.29, 0.05),
-             "Via4": (0.19, 0.29, 0.05), "TopVia1": (0.42, 0.42, 0.1), "Cont": (0.16, 0.20, 0.07)}
+             "Via4": (0.19, 0.29, 0.05), "TopVia1": (0.42, 0.42, 0.1), "Cont": (0.16, 0.20, 0.07),
+             "TopVia2": (0.9, 1.06, 0.5)}
+
+
+class Mos:
+    """A placed transistor: gate fingers, source and drain stripes and diffusion edges in the parent's um,
+    read from the PCell's own shapes."""
+
+    def __init__(self, box, gates, stripes, bottom, top):
+        self.box, self.gates, self.stripes, self.bottom, self.top = box, gates, stripes, bottom, top
+
+    def edge(self, side):
+        """The diffusion edge on side (+1 above, -1 below)."""
+        return self.top if side > 0 else self.bottom
 
 
 class Drawing:
@@ -60,6 +78,33 @@ class Drawing:
         transform = db.DCplxTrans(1.0, rotation, mirror, x, y)
         parent.insert(db.DCellInstArray(child.cell_index(), transform))
         return child.dbbox().transformed(transform)
+
+    def mos(self, parent, device, x, y):
+        """Place a MOS PCell cell unrotated at (x, y); returns its Mos."""
+        box = self.place(parent, device, x, y)
+
+        def boxes(layer):
+            return sorted({(s.dbox.left, s.dbox.bottom, s.dbox.right, s.dbox.top)
+                           for s in device.shapes(self.layer(layer)).each()})
+
+        gates = [(x + left, x + right) for left, _, right, _ in boxes("GatPoly")]
+        stripes = [x + (left + right) / 2 for left, _, right, _ in boxes("Metal1")]
+        active = max(boxes("Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        if not gates or len(stripes) != len(gates) + 1:
+            raise RuntimeError(f"{device.name}: {len(gates)} gates and {len(stripes)} stripes")
+        return Mos(box, gates, stripes, y + active[1], y + active[3])
+
+    def gate_strap(self, cell, mos, side, first=0, last=None, reach=0.4, contact=STRAP_CONTACT):
+        """Poly strap with contacts across gates first to last beyond the diffusion edge on side,
+        and Metal1 over it reaching reach um from the contact row's start; returns the Metal1 box."""
+        last = len(mos.gates) - 1 if last is None else last
+        x1, x2 = mos.gates[first][0], mos.gates[last][1]
+        edge = mos.edge(side)
+        self.box(cell, "GatPoly", x1, edge + side * STRAP_POLY[0], x2, edge + side * STRAP_POLY[1])
+        self.cuts(cell, "Cont", x1, edge + side * contact[0], x2, edge + side * contact[1])
+        metal = (x1, edge + side * contact[0], x2, edge + side * (contact[0] + reach))
+        self.box(cell, "Metal1", *metal)
+        return (x1, min(metal[1], metal[3]), x2, max(metal[1], metal[3]))
 
     def box(self, cell, layer, x1, y1, x2, y2):
         cell.shapes(self.layer(layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))

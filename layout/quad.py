@@ -1,4 +1,6 @@
-"""The switching quad: four 40/0.3 NMOS switches as eight 20/0.3 units, common centroid."""
+from itertools import product
+
+from kit import STRAP_CONTACT, VIA_RULES, grid
 
 # drain, gate and source of each switch
 SWITCHES = {
@@ -15,109 +17,124 @@ ROWS = (
     ("dummy", "m2", "m1", "m4", "m3", "dummy"),
 )
 
-# metal2 tracks of each row, from the middle tap out to the far side of the gate straps
+# metal2 tracks of each row: source and drain tracks across the diffusion from the middle tap out,
+# then the lo tracks past the gate straps
 TRACKS = (
-    ("x_n", "if_n", "if_p", "x_p", "lo_p", "lo_n"),
-    ("x_p", "if_p", "if_n", "x_n", "lo_n", "lo_p"),
+    (("x_n", "if_n", "if_p", "x_p"), ("lo_p", "lo_n")),
+    (("x_p", "if_p", "if_n", "x_n"), ("lo_n", "lo_p")),
 )
-LEVELS = ((0.1, 1.0), (1.4, 2.3), (2.7, 3.6), (4.0, 4.9), (5.45, 6.05), (6.45, 7.05))
+TRACK_INSET = 0.1
+TRACK_SPACE = 0.4
+LO_TRACK = 0.6
+LO_START = 0.45  # past the diffusion edge, over the strap's contact row
 
-# metal3 column of each net, as an offset from the array's centre
-COLUMNS = {"lo_p": -6.6, "x_p": -4.0, "if_p": -1.2, "if_n": 1.2, "x_n": 4.0, "lo_n": 6.6}
-COLUMN_WIDTH = 0.8
+# metal3 columns from the centre line, p to the left and n mirrored to the right, each with a port
+# pad at both cell edges
+COLUMNS = {"lo": 6.6, "x": 4.0, "if": 1.2}
+COLUMN = 0.8
+PAD = 1.5
 
-HEIGHT = 5.0
-WIDTH = 3.02
-PITCH = 4.0
-FINGER_PITCH = 0.68
-STRIPES = 5
-GATE_LEFT, GATE_RIGHT = 0.34, 2.68
-
-TAP_HEIGHT = 0.5
+# units, ptap1 strips, and the vss bars and strips beyond the row ends
+UNIT_GAP = 1.0
+TAP = 0.5
 TAP_GAP = 0.6
 TAP_MARGIN = 1.5
-OUTER_TAP = 7.65
-ROW_OFFSET = HEIGHT + 2 * TAP_GAP + TAP_HEIGHT
+BAR = 0.5
+
+VIA = VIA_RULES["Via1"]
+STUB = VIA[0] + 2 * VIA[2]
 
 
-class Row:
-    """Coordinates of one row, with r measured from the diffusion edge that faces the middle tap."""
-
-    def __init__(self, drawing, cell, base, flipped):
-        self.drawing, self.cell, self.base, self.flipped = drawing, cell, base, flipped
-
-    def y(self, r):
-        return self.base + HEIGHT - r if self.flipped else self.base + r
-
-    def box(self, layer, x1, r1, x2, r2):
-        self.drawing.box(self.cell, layer, x1, self.y(r1), x2, self.y(r2))
-
-    def cuts(self, layer, x1, r1, x2, r2):
-        self.drawing.cuts(self.cell, layer, x1, self.y(r1), x2, self.y(r2))
+def bands(edge, side, start, width, count):
+    """count (low, high) bands of width, TRACK_SPACE apart, from start past edge toward side."""
+    found = []
+    for index in range(count):
+        near = edge + side * (start + index * (width + TRACK_SPACE))
+        found.append(tuple(sorted((near, near + side * width))))
+    return found
 
 
-def draw(drawing):
-    top = drawing.cell("cosira_quad")
-    unit = drawing.device("nmos", w="20u", l="0.3u", ng=4)
-    columns = len(ROWS[0])
-    span = (columns - 1) * PITCH + WIDTH
-    centre = span / 2
-    bottom = OUTER_TAP - HEIGHT + TAP_HEIGHT
-    rows = [Row(drawing, top, bottom + ROW_OFFSET, False), Row(drawing, top, bottom, True)]
-    reach = {}
+def draw(d):
+    top = d.cell("cosira_quad")
+    unit = d.device("nmos", w="20u", l="0.3u", ng=4)
+    diffusion = unit.dbbox_per_layer(d.layer("Activ"))
+    span = len(ROWS[0]) * diffusion.width() + (len(ROWS[0]) - 1) * UNIT_GAP
+    tap = d.device("ptap1", w=f"{span + 2 * TAP_MARGIN:.2f}u", l=f"{TAP}u")
+    tap_activ = tap.dbbox_per_layer(d.layer("Activ"))
+    tap_metal = tap.dbbox_per_layer(d.layer("Metal1"))
 
-    for row, names, tracks in zip(rows, ROWS, TRACKS):
-        level = dict(zip(tracks, LEVELS))
-        for index, name in enumerate(names):
+    # source and drain tracks fill the finger width, lo tracks lie between the strap and the outer tap
+    count = len(TRACKS[0][0])
+    track = grid((diffusion.height() - 2 * TRACK_INSET - (count - 1) * TRACK_SPACE) / count)
+    lo_depth = LO_START + len(TRACKS[0][1]) * (LO_TRACK + TRACK_SPACE) - TRACK_SPACE
+
+    # taps and rows, bottom up, with each row's gate strap toward its outer tap
+    x0 = -tap.dbbox().left
+    taps = [-tap.dbbox().bottom]
+    bottom_row = taps[0] + tap_activ.top + TAP_GAP + lo_depth - diffusion.bottom
+    taps.append(bottom_row + diffusion.top + TAP_GAP - tap_activ.bottom)
+    top_row = taps[1] + tap_activ.top + TAP_GAP - diffusion.bottom
+    taps.append(top_row + diffusion.top + lo_depth + TAP_GAP - tap_activ.bottom)
+    outline = [d.place(top, tap, x0, y) for y in taps]
+    metals = [tap_metal.moved(x0, y) for y in taps]
+    # each row's origin, the side of its gate straps, the far edge of its outer tap and the near edge
+    # of the middle tap
+    rows = ((top_row, +1, metals[2].top, metals[1].bottom), (bottom_row, -1, metals[0].bottom, metals[1].top))
+    left = x0 + tap_activ.left + TAP_MARGIN
+    centre = left + span / 2
+
+    reach, levels = {}, {}
+    for names, tracks, (y, outward, outer, middle) in zip(ROWS, TRACKS, rows):
+        inner = y + (diffusion.bottom if outward > 0 else diffusion.top)
+        edge = y + (diffusion.top if outward > 0 else diffusion.bottom)
+        level = dict(zip(tracks[0], bands(inner, outward, TRACK_INSET, track, count)))
+        level.update(zip(tracks[1], bands(edge, outward, LO_START, LO_TRACK, len(tracks[1]))))
+        levels[y] = level
+        x = left
+        for name in names:
             drain, gate, source = SWITCHES[name]
-            left = index * PITCH
-            drawing.place(top, unit, left, row.base)
+            mos = d.mos(top, unit, x, y)
+            x = mos.box.right + UNIT_GAP
 
-            # gate strap
-            row.box("GatPoly", left + GATE_LEFT, HEIGHT + 0.07, left + GATE_RIGHT, HEIGHT + 0.67)
-            row.cuts("Cont", left + GATE_LEFT, HEIGHT + 0.25, left + GATE_RIGHT, HEIGHT + 0.67)
-            # a dummy ties its gate to the outer tap and its stripes to the middle one
-            far = OUTER_TAP + 0.2 if gate == "vss" else LEVELS[-1][1] + 0.1
-            row.box("Metal1", left + GATE_LEFT, HEIGHT + 0.25, left + GATE_RIGHT, far)
+            # gate strap, a dummy's out to the outer tap
+            far = outer if gate == "vss" else edge + outward * lo_depth
+            strap = d.gate_strap(top, mos, outward, reach=abs(far - edge) - STRAP_CONTACT[0])
             if gate != "vss":
-                row.cuts("Via1", left + GATE_LEFT, level[gate][0], left + GATE_RIGHT, level[gate][1])
-                reach.setdefault((row, gate), []).append(left)
+                d.cuts(top, "Via1", strap[0], level[gate][0], strap[2], level[gate][1])
+                reach.setdefault((y, gate), []).append((strap[0], strap[2]))
 
-            # source and drain stripes
-            for stripe in range(STRIPES):
-                x = left + 0.07 + FINGER_PITCH * stripe
+            # source and drain stripes, a dummy's into the middle tap
+            for stripe, position in enumerate(mos.stripes):
                 net = drain if stripe % 2 else source
+                x1, x2 = position - STUB / 2, position + STUB / 2
                 if net == "vss":
-                    row.box("Metal1", x, -TAP_GAP - 0.25, x + 0.16, 0)
+                    d.box(top, "Metal1", x1, inner, x2, middle)
                     continue
-                low, high = level[net]
-                row.box("Metal1", x - 0.065, low, x + 0.225, high)
-                row.cuts("Via1", x - 0.065, low, x + 0.225, high)
-                reach.setdefault((row, net), []).append(left)
+                d.box(top, "Metal1", x1, level[net][0], x2, level[net][1])
+                d.cuts(top, "Via1", x1, level[net][0], x2, level[net][1])
+                reach.setdefault((y, net), []).append((x1, x2))
 
-    # metal2 tracks and the metal3 columns that join the rows
-    for net, offset in COLUMNS.items():
-        middle = centre + offset
-        ends = []
-        for row, tracks in zip(rows, TRACKS):
-            low, high = LEVELS[tracks.index(net)]
-            lefts = reach.get((row, net), [middle])
-            x1 = min(min(lefts), middle - COLUMN_WIDTH / 2) - 0.1
-            x2 = max(max(lefts) + WIDTH, middle + COLUMN_WIDTH / 2) + 0.1
-            row.box("Metal2", x1, low, x2, high)
-            row.cuts("Via2", middle - COLUMN_WIDTH / 2, low, middle + COLUMN_WIDTH / 2, high)
-            ends += [row.y(low), row.y(high)]
-        drawing.box(top, "Metal3", middle - COLUMN_WIDTH / 2, min(ends), middle + COLUMN_WIDTH / 2, max(ends))
-        drawing.label(top, "Metal3", net, middle, (min(ends) + max(ends)) / 2)
+    # metal2 tracks, and the metal3 columns that join the rows and end in a pad at each edge
+    height = outline[-1].top
+    for (stem, offset), (suffix, side) in product(COLUMNS.items(), (("p", -1), ("n", +1))):
+        net = f"{stem}_{suffix}"
+        middle = centre + side * offset
+        column = (middle - COLUMN / 2, middle + COLUMN / 2)
+        for y, _, _, _ in rows:
+            low, high = levels[y][net]
+            spans = reach[(y, net)] + [column]
+            d.box(top, "Metal2", min(x1 for x1, _ in spans), low, max(x2 for _, x2 in spans), high)
+            d.cuts(top, "Via2", column[0], low, column[1], high)
+        d.box(top, "Metal3", column[0], 0, column[1], height)
+        for y1, y2 in ((0, PAD), (height - PAD, height)):
+            d.box(top, "Metal3", middle - PAD / 2, y1, middle + PAD / 2, y2)
+            d.label(top, "Metal3", net, grid(middle), grid((y1 + y2) / 2))
 
-    # substrate taps above, between and below the rows, joined at both ends
-    tap_width = span + 2 * TAP_MARGIN
-    tap = drawing.device("ptap1", w=f"{tap_width:.2f}u", l=f"{TAP_HEIGHT}u")
-    bases = [rows[0].y(OUTER_TAP), rows[0].y(-TAP_GAP - TAP_HEIGHT), rows[1].y(OUTER_TAP + TAP_HEIGHT)]
-    for base in bases:
-        drawing.place(top, tap, -TAP_MARGIN, base)
-        drawing.box(top, "Metal1", -TAP_MARGIN + 0.17, base + 0.12, span + TAP_MARGIN - 0.17, base + 0.38)
-    for x in (-TAP_MARGIN + 0.17, span + TAP_MARGIN - 0.67):
-        drawing.box(top, "Metal1", x, min(bases) + 0.12, x + 0.5, max(bases) + 0.38)
-    drawing.label(top, "Metal1", "vss", centre, bases[1] + 0.25)
+    # vss bars at both ends of the taps, up to metal3 strips along the side edges
+    width = outline[0].right
+    for bar, strip in (((metals[0].left, metals[0].left + BAR), (0, PAD)),
+                       ((metals[0].right - BAR, metals[0].right), (width - PAD, width))):
+        d.stack(top, "Metal1", "Metal3", bar[0], metals[0].bottom, bar[1], metals[-1].top)
+        d.box(top, "Metal3", strip[0], 0, strip[1], height)
+        d.label(top, "Metal3", "vss", grid((strip[0] + strip[1]) / 2), grid(height / 2))
     return top

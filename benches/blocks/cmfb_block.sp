@@ -6,7 +6,7 @@ cosira cmfb loop gain, lo held in one state
 vdd vdd 0 {vdd}
 vref_source vref_pin 0 {vdd/2}
 rref vref_pin vref 1k
-ibias vdd bias_tail 20u
+ibias vdd bias_tail 40u
 xdiode bias_tail bias_tail 0 0 sg13_lv_nmos w=16u l=2u ng=4
 
 * lo held with lo_p high

@@ -3,7 +3,7 @@ cosira_cmfb operating point: common-mode error at which the loads carry 0.6 mA
 vdd vdd 0 {vdd}
 
 * tail reference as cosira_bias draws it
-ibias vdd bias_tail 20u
+ibias vdd bias_tail 40u
 xdiode bias_tail bias_tail 0 0 sg13_lv_nmos w=16u l=2u ng=4
 
 vref vref 0 {vdd/2}
