@@ -1,26 +1,48 @@
 .subckt cosira_bias iref bias_n bias_p bias_tail vdd vss
 
 * nmos reference
-
 * the rppd drop holds the reference drain near node x rather than at vgs,
 * because dibl at l = 0.2 um would otherwise move In by 9 % at slow
 xrshift iref dref vss rppd w=1u l=11u b=0
 xmref dref iref vss vss sg13_lv_nmos w=1.5u l=0.2u ng=1
+xrfn iref bias_n vss rppd w=8u l=1u b=0 $ 30 ohm, keeps the two ports apart
+xcfn bias_n vss cap_cmim w=30u l=30u
+
+* start-up kick
+* The bench's 50 uA alone takes over 100 ns to charge the 10 pF of the nmos gate feeds,
+* so a source of its own adds about 150 uA until the gate replica passes the sense
+* threshold. It is switched off completely after that and adds nothing at the operating point.
+xrkick kref enable vss rppd w=1u l=12u b=0 $ 3 kohm, 150 uA at typical
+xmken enable kick vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmkref kref kref vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1
+xmksrc iref kref vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2 $ twice the diode
+xmkoff kref kick vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds xmksrc off once released
 
 * pmos reference, 150 uA
-xmpsink pref iref vss vss sg13_lv_nmos w=4.5u l=0.2u ng=3
-xmpref pref pref vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4
-
-* cmfb tail reference, 20 uA, half the tail's 32/2
-xmtsrc tref pref vdd vdd sg13_lv_pmos w=1.07u l=0.2u ng=1
-xmtref tref tref vss vss sg13_lv_nmos w=16u l=2u ng=4
-
-* rc filters keep rf and reference noise off the gate feeds
-xrfn iref bias_n vss rppd w=1u l=8u b=0
-xcfn bias_n vss cap_cmim w=30u l=30u
-xrfp pref bias_p vss rppd w=1u l=8u b=0
+xmpsink bias_p iref vss vss sg13_lv_nmos w=4.5u l=0.2u ng=3
+xmpref bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4
 xcfp vdd bias_p cap_cmim w=30u l=30u
+
+* cmfb tail reference, 40 uA
+* it has a chain of its own so that the cmfb runs while bias_p is held at start-up
+xmtsink ptail iref vss vss sg13_lv_nmos w=1.2u l=0.2u ng=1
+xmtp ptail ptail vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1
+xmtsrc tref ptail vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1
+xmtref tref tref vss vss sg13_lv_nmos w=16u l=2u ng=4 $ the cmfb tails copy it
 xrft tref bias_tail vss rppd w=1u l=8u b=0
 xcft bias_tail vss cap_cmim w=15u l=15u
+
+* start-up hold
+* The pmos transconductor gates start near 0.3 V, coupled to the grounded input, so bias_p
+* is pulled to vdd until a replica of the nmos gate feed (same rc) passes the sense
+* inverter's threshold. Both transconductors then come up within one feed time constant.
+xrrep bias_n replica vss rppd w=0.5u l=38u b=0 $ 20 kohm, with xcrep the 22 ns of a gate feed
+xcrep replica vss cap_cmim w=27u l=27u $ 1.1 pF
+xdrep vss replica dantenna w=0.48u l=0.48u $ the plate of xcrep on a gate, reverse biased
+xmsn kick replica vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ strong, trips well below bias_n
+xmsp kick vss vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 $ weak pull-up, a few uA
+xmhn hold kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmhp hold kick vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmpu bias_p hold vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ beats the 150 uA sink
 
 .ends cosira_bias
