@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).parent))
 
 from kit import Drawing  # noqa: E402
 
-CELLS = {"cosira_gm": "gm", "cosira_quad": "quad", "cosira_cmfb": "cmfb"}
+CELLS = {"cosira_gm": "gm", "cosira_quad": "quad", "cosira_cmfb": "cmfb", "cosira_load": "load",
+         "cosira_bias": "bias", "cosira_lobuf": "lobuf", "cosira_core": "core"}
 
 
 def main(arguments):

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ("cosira_gm", "cosira_quad", "cosira_cmfb")
+from cosira_meas.cells import DRAWN
+
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 
@@ -20,7 +21,7 @@ def picture(gds, png, width=720, height=440):
 
 
 def main(gds_folder, doc_folder):
-    for cell in CELLS:
+    for cell in DRAWN:
         gds = Path(gds_folder) / f"{cell}.gds"
         if not gds.exists():
             sys.exit(f"no {gds}; draw the core first")
