@@ -6,14 +6,14 @@ TEMP ?=
 SEED ?= 0
 SAMPLES ?= 16
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
-BLOCKS := gm_block lobuf_block load_block cmfb_block
+BLOCK_BENCHES := gm_block lobuf_block load_block cmfb_block
 PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 export PYTHONPATH := $(CURDIR)/python
 
-CORE := cosira_gm cosira_quad cosira_cmfb
-DRAWN := $(CORE:%=signoff/%.toml)
+DRAWN := cosira_gm cosira_quad cosira_lobuf cosira_load cosira_cmfb cosira_bias cosira_core
+DRAWN_CONFIGS := $(DRAWN:%=signoff/%.toml)
 MODEL := build/model/cosira.osdi
 RUN := build/signoff/cosira
 
@@ -22,21 +22,22 @@ RUN := build/signoff/cosira
 packages:
 	python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
-# gds of the drawn core under build/gds
+# gds of the six blocks and the core under build/gds
 layout:
 	$(KLAYOUT_PYTHON) layout/draw.py build/gds
 
-# magic's extraction of the core, with each device's fingers folded for the mixer benches
+# magic's extraction of every drawn cell, with each device's fingers folded: the core's for the
+# mixer benches, the blocks' for the model's block runs
 netlists: packages layout
-	for cell in $(CORE); do \
+	for cell in $(DRAWN); do \
 	    signoff extract signoff/$$cell.toml $$cell && \
 	    python3 -m cosira_meas.fingers build/extracted/$$cell.spice build/folded/$$cell.spice || exit 1; \
 	done
 
-# drc, lvs and the block rows of the drawn cells, then the main benches on their extraction
+# drc, lvs and the block rows of the drawn cells, then the main benches on the core's extraction
 extract: netlists model
 	@status=0; \
-	for config in $(DRAWN); do signoff run $$config || status=1; done; \
+	for config in $(DRAWN_CONFIGS); do signoff run $$config || status=1; done; \
 	signoff sim $(CONFIG) mixer noise match --corner $(CORNER) $(AT) --samples 0 || status=1; \
 	exit $$status
 
@@ -81,7 +82,7 @@ datasheet: packages
 	$(KLAYOUT_PYTHON) layout/pictures.py build/gds doc
 
 blocks: netlists model
-	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER) $(AT) --samples 0
+	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $(CORNER) $(AT) --samples 0
 
 test: packages
 	python3 -m pytest -q

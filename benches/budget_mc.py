@@ -24,7 +24,9 @@ def main():
 
     # every kit device with mm_ok=0, the reference for the shifts
     reference = run("reference", header, budget.isolate(text), "no device mismatched")
-    runs = {block: run(block, header, budget.isolate(text, block), f"{block} alone mismatched") for block in budget.BLOCKS}
+    placed = transient.blocks(text)
+    runs = {block: run(block, header, budget.isolate(text, block, placed), f"{block} alone mismatched")
+            for block in budget.BLOCKS}
     runs["all"] = run("all", header, text, "every device mismatched")
 
     print(f"gain_db_reference = {reference['gain_db']:.6g}")

@@ -1,10 +1,12 @@
 """Common-mode loop gain by Middlebrook's method, broken at the cmfb output, with the lo held in each static state."""
 
-import re
+import os
 import sys
+from pathlib import Path
 
 import static
-from cosira_meas import loop, raw
+import transient
+from cosira_meas import loop, netlist, raw
 
 LOOP = """
 rrf_p rf_p 0 50
@@ -14,14 +16,14 @@ rlo_n lo_in_n 0 50
 xdut vdd 0 rf_p rf_n lo_in_p lo_in_n if_p if_n vcm_ref iref cosira
 
 * injection between the amplifier output (ctrl_amp) and the load gates (ctrl)
-vloop xdut.ctrl xdut.ctrl_amp dc 0 ac 0
-iloop 0 xdut.ctrl dc 0 ac 0
+vloop xdut.xcore.ctrl xdut.xcore.ctrl_amp dc 0 ac 0
+iloop 0 xdut.xcore.ctrl dc 0 ac 0
 """
 
 CONTROL = """set filetype=ascii
 alter vloop acmag=1
 ac dec 20 1e3 1e10
-write voltage_{name}.raw v(xdut.ctrl) v(xdut.ctrl_amp)
+write voltage_{name}.raw v(xdut.xcore.ctrl) v(xdut.xcore.ctrl_amp)
 alter vloop acmag=0
 alter iloop acmag=1
 ac dec 20 1e3 1e10
@@ -31,23 +33,26 @@ write current_{name}.raw i(vloop)
 """
 
 
-def broken_top():
-    """The top level with the cmfb output on its own net, ctrl_amp."""
-    text = (static.ROOT / "spice/cosira.spice").read_text()
-    pattern = re.compile(r"(?im)^(x\S+\s+\S+\s+\S+\s+)(\S+)(\s+\S+\s+\S+\s+\S+\s+cosira_cmfb\b.*)$")
-    if len(pattern.findall(text)) != 1:
-        raise RuntimeError("the top level must place exactly one cosira_cmfb")
+def broken_core():
+    """The extracted core with the cmfb amplifier's output devices moved from ctrl to ctrl_amp;
+    the wiring of ctrl stays with the load gates."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    placed = transient.blocks(text)
+    outputs = [item.name for item in netlist.instances(text, transient.CORE)
+               if placed[item.name] == "xcmfb" and "ctrl" in item.nets[:3]]
+    if not outputs:
+        raise RuntimeError("no device of the cmfb amplifier drives ctrl")
     path = static.FOLDER / "cosira_broken.spice"
-    path.write_text(pattern.sub(r"\1ctrl_amp\3", text))
+    path.write_text(netlist.split_net(text, transient.CORE, "ctrl", "ctrl_amp", outputs))
     return path
 
 
 def main():
     settled = static.settle()
-    top = broken_top()
+    cells = broken_core()
     margins = []
     for name in static.STATES:
-        circuit = (static.STIMULUS + LOOP).format(**static.fill(f"cmfb loop, state {name}", top))
+        circuit = (static.STIMULUS + LOOP).format(**static.fill(f"cmfb loop, state {name}", cells))
         static.run_state(name, circuit, CONTROL.format(name=name), settled["x_mean"])
         voltage = raw.read_raw(static.FOLDER / f"voltage_{name}.raw")
         current = raw.read_raw(static.FOLDER / f"current_{name}.raw")

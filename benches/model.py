@@ -15,7 +15,10 @@ from cosira_meas import mixer, netlist, spice, tones, twotone, waveform
 
 ROOT = Path.cwd()
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
-NMOS = "sg13_lv_nmos"
+
+# the block decks take each drawn block's own folded extraction, since the core's is flat
+LEAVES = ROOT / "build/folded"
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 LO_EMF = 0.4472
 RF_EMF_40DBM = 4.472e-3
 
@@ -69,7 +72,9 @@ wrdata {name}.dat {columns}
 # the loads and cmfb, each if node sinking the quad current, for their impedance at 100 MHz
 LOAD = """cosira if load block
 .include {header}
-.include {netlist}
+.include {leaves}/cosira_load.spice
+.include {leaves}/cosira_cmfb.spice
+.include {leaves}/cosira_bias.spice
 
 vdd vdd 0 {{vdd}}
 iref vdd iref 50u
@@ -82,9 +87,9 @@ iac if_n if_p dc 0 ac 1
 xload if_p if_n cm ctrl vdd cosira_load
 xcmfb cm vcm_ref ctrl bias_tail vdd 0 cosira_cmfb
 xbias iref bias_n bias_p bias_tail vdd 0 cosira_bias
-cwif_p if_p 0 25f
-cwif_n if_n 0 25f
-cwcm cm 0 10f
+cwif_p if_p 0 {wire_if}
+cwif_n if_n 0 {wire_if}
+cwcm cm 0 {wire_cm}
 
 .nodeset v(iref)=0.6 v(ctrl)={{vdd-0.65}} v(if_p)={{vdd/2}} v(if_n)={{vdd/2}}
 
@@ -103,7 +108,7 @@ echo "load z_imag = $&z_imag"
 # against node x over the swing of the two-tone
 QUAD = """cosira quad source admittance
 .include {header}
-.include {netlist}
+.include {leaves}/cosira_quad.spice
 
 vdd vdd 0 {{vdd}}
 vlo_p lo_p 0 {{vdd}}
@@ -132,7 +137,7 @@ wrdata quad_dc.dat v(x_p)
 # the quad alone with both gates at the lo crossing, for the drain conductance of its switches there
 CROSSING = """cosira quad at the lo crossing
 .include {header}
-.include {netlist}
+.include {leaves}/cosira_quad.spice
 
 vdd vdd 0 {{vdd}}
 vlo_p lo_p 0 {cross}
@@ -201,33 +206,37 @@ def emf(level_dbm):
     return RF_EMF_40DBM * 10 ** ((level_dbm + 40) / 20)
 
 
-def probe(instance, device, model, part):
-    return f"{transient.path(instance, device, model)}[{part}]"
+def probe(device, model, part):
+    return f"{transient.path(device, model)}[{part}]"
 
 
-def probed_top():
-    """The top level with an ammeter between each transconductor output and node x, and a
-    small test current into x_p at PROBE, written to the run folder; returns its path."""
-    text = (ROOT / "spice/cosira.spice").read_text()
-    text, placed = re.subn(r"(?m)^(xgm in_p in_n )x_p x_n ", r"\g<1>xgm_p xgm_n ", text)
-    lines = (f"vgm_p xgm_p x_p 0\nvgm_n xgm_n x_n 0\n"
-             f"iprobe 0 x_p dc 0 sin(0 {PROBE_PK} {PROBE})\n.ends cosira")
-    text, ended = re.subn(r"(?m)^\.ends cosira\s*$", lines, text)
-    if placed != 1 or ended != 1:
-        raise ValueError("spice/cosira.spice no longer places xgm on x_p and x_n as the probed top expects")
+def probed_core(text):
+    """The extracted core with the transconductor devices moved off x_p and x_n onto an ammeter
+    each, and a small test current into x_p at PROBE, written to the run folder; returns its path.
+    The wiring of node x stays on x, so the ammeters read the devices' own current."""
+    for half in ("p", "n"):
+        devices = [device for model, source in ((NMOS, f"sn_{half}"), (PMOS, f"sp_{half}"))
+                   for device in netlist.find_fingers(text, transient.CORE, model, f"x_{half}", source)]
+        text = netlist.split_net(text, transient.CORE, f"x_{half}", f"gm_{half}", devices)
+    lines = (f"vgm_p gm_p x_p 0\nvgm_n gm_n x_n 0\n"
+             f"iprobe 0 x_p dc 0 sin(0 {PROBE_PK} {PROBE})\n.ends {transient.CORE}")
+    text, ended = re.subn(rf"(?m)^\.ends {transient.CORE}\s*$", lines, text)
+    if ended != 1:
+        raise ValueError(f"the extracted netlist does not close {transient.CORE} once")
     path = FOLDER / "cosira_probed.spice"
     path.write_text(text)
     return path
 
 
-def sweep(level, top, text, name):
+def sweep(level, cells, text, name):
     """One run of the transconductor's two tones: {vector: uniform window} over one sweep period."""
-    on = netlist.find_fingers(text, "cosira_quad", NMOS, "if_p", "x_p", gate="lo_p")
-    sums = {"gm_switch": " + ".join(probe("xquad", device, NMOS, "gm") for device in on),
-            "gds_switch": " + ".join(probe("xquad", device, NMOS, "gds") for device in on)}
-    saves = ["v(rf_p)", "v(xdut.x_p)", "i(v.xdut.vgm_p)", "v(if_p)", "v(if_n)", "v(vcm_ref)", "v(xdut.lo_p)"]
+    on = netlist.find_fingers(text, transient.CORE, NMOS, "if_p", "x_p", gate="lo_p")
+    sums = {"gm_switch": " + ".join(probe(device, NMOS, "gm") for device in on),
+            "gds_switch": " + ".join(probe(device, NMOS, "gds") for device in on)}
+    saves = ["v(rf_p)", "v(xdut.xcore.x_p)", "i(v.xdut.xcore.vgm_p)", "v(if_p)", "v(if_n)", "v(vcm_ref)",
+             "v(xdut.xcore.lo_p)"]
     columns = saves + list(sums)
-    saves += [probe("xquad", device, NMOS, part) for device in on for part in ("gm", "gds")]
+    saves += [probe(device, NMOS, part) for device in on for part in ("gm", "gds")]
     lets = "".join(f"let {vector} = {expression}\n" for vector, expression in sums.items())
     names = ["rf", "x", "i_gm", "if_p", "if_n", "vcm_ref", "lo_p"] + list(sums)
     # the transconductor's current drifts for some 20 ns after the tones start, and that skirt
@@ -235,7 +244,7 @@ def sweep(level, top, text, name):
     settle = 60e-9
     stop = settle + SWEEP_PERIOD
     circuit = (static.STIMULUS + SWEEP).format(emf=f"{emf(level):.6g}", f1=SWEEP_TONES[0], f2=SWEEP_TONES[1],
-                                               **static.fill(f"transconductor two-tone at {level} dBm", top=top))
+                                               **static.fill(f"transconductor two-tone at {level} dBm", cells))
     control = SWEEP_CONTROL.format(saves=" ".join(saves), stop=f"{stop:.6g}", lets=lets, name=name, columns=" ".join(columns))
     spice.simulate(FOLDER, name, circuit + static.hold("a", circuit) + control)
 
@@ -248,22 +257,18 @@ def sweep(level, top, text, name):
     return window
 
 
-def wire_capacitance(net):
-    """The estimated wire capacitance on a net of the top level, in F."""
-    found = re.findall(rf"(?m)^c\w+ {net} vss (\S+)$", (ROOT / "spice/cosira.spice").read_text())
-    if len(found) != 1:
-        raise ValueError(f"spice/cosira.spice holds {len(found)} wire capacitors on {net}")
-    number = re.fullmatch(r"([0-9.]+(?:e[+-]?\d+)?)([a-z]*)", found[0].lower())
-    if not number or number[2] not in netlist.SCALE:
-        raise ValueError(f"can't read the wire capacitance {found[0]}")
-    return float(number[1]) * netlist.SCALE[number[2]]
+def wire_capacitance(text, net, leaves):
+    """The wiring capacitance of a net of the extracted core that the named leaf blocks' own
+    extractions do not hold, in F: the straps between blocks and what lies beside them."""
+    own = sum(netlist.wiring((LEAVES / f"{cell}.spice").read_text(), cell, port) for cell, port in leaves)
+    return max(netlist.wiring(text, transient.CORE, net) - own, 0.0)
 
 
 def quad_block(iq, vif):
     """The capacitance that the quad's sources add to node x, in state a at the quad current, and the
     pair's current against the rise d of its source overdrive, iq + d / rsw + k2 d^2, fitted over
     40 to 160% of the quad current: (capacitance, rsw, k2)."""
-    deck = QUAD.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+    deck = QUAD.format(header=os.environ["SIGNOFF_HEADER"], leaves=LEAVES,
                        vif=f"{vif:.6g}", iq=f"{iq:.6g}", probe=PROBE,
                        low=f"{0.4 * iq:.6g}", high=f"{1.6 * iq:.6g}", step=f"{0.05 * iq:.6g}")
     log = spice.simulate(FOLDER, "quad", deck)
@@ -281,13 +286,14 @@ def quad_block(iq, vif):
     return admittance.imag / (2 * np.pi * PROBE), 1 / slope, k2
 
 
-def crossing_resistance(text, iq, vif, cross):
+def crossing_resistance(iq, vif, cross):
     """1/gds of a switch of a half with both gates at the lo crossing, each carrying half the quad current."""
     def total(drain, gate):
         return " + ".join(f"@n.xquad.{device}.n{NMOS}[gds]"
-                          for device in netlist.find_fingers(text, "cosira_quad", NMOS, drain, "x_p", gate=gate))
+                          for device in netlist.find_fingers(quad, "cosira_quad", NMOS, drain, "x_p", gate=gate))
 
-    deck = CROSSING.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], cross=f"{cross:.6g}",
+    quad = (LEAVES / "cosira_quad.spice").read_text()
+    deck = CROSSING.format(header=os.environ["SIGNOFF_HEADER"], leaves=LEAVES, cross=f"{cross:.6g}",
                            vif=f"{vif:.6g}", iq=f"{iq:.6g}", gds_a=total("if_p", "lo_p"), gds_b=total("if_n", "lo_n"))
     log = spice.simulate(FOLDER, "crossing", deck)
     conductance = (echoed(log, "crossing gds_a") + echoed(log, "crossing gds_b")) / 2
@@ -299,8 +305,8 @@ def crossing_resistance(text, iq, vif, cross):
 def transconductor(text):
     """gm, g3, the quad current, node x's loading, the on switch's conductances, the input
     resistance and the output common mode, with the lo held in state a."""
-    top = probed_top()
-    low, high = (sweep(level, top, text, f"sweep_{index}") for index, level in enumerate(SWEEP_LEVELS))
+    cells = probed_core(text)
+    low, high = (sweep(level, cells, text, f"sweep_{index}") for index, level in enumerate(SWEEP_LEVELS))
     products = twotone.products(*SWEEP_TONES)
     fitted = {}
 
@@ -319,12 +325,13 @@ def transconductor(text):
     fitted["rout"] = 1 / tones.mean(low["gds_switch"])
     print(f"switch_source_resistance_op = {1 / tones.mean(low['gm_switch'] + low['gds_switch']):.6g}")
 
-    # node x's loading at the probe: the transconductor's output admittance, the wire between
-    # blocks, and the quad's own capacitance at its sources (from the .ac run of the quad alone)
+    # node x's loading at the probe: the transconductor devices' output admittance, the wiring of
+    # node x outside the quad's own cell, and the quad's capacitance at its sources (from the .ac
+    # run of the quad alone, its own wiring included)
     omega = 2 * np.pi * PROBE
     vx = tones.phasor(low["time"], low["x"], PROBE)
     admittance = -tones.phasor(low["time"], low["i_gm"], PROBE) / vx
-    wire = wire_capacitance("x_p")
+    wire = wire_capacitance(text, "x_p", [("cosira_quad", "x_p")])
     quad, fitted["rsw"], fitted["k2"] = quad_block(fitted["iq"], float(os.environ["SIGNOFF_VDD"]) / 2 + fitted["cm_offset"])
     fitted["gx"] = admittance.real
     fitted["cx"] = admittance.imag / omega + wire + quad
@@ -370,10 +377,10 @@ def transconductor(text):
 def commutation(text):
     """The core with the lo running and the rf source off: the tanh width of the commutation
     and the lo input capacitance."""
-    devices = {half: netlist.find_fingers(text, "cosira_quad", NMOS, "if_p" if half == "p" else "if_n", "x_p", gate=gate)
+    devices = {half: netlist.find_fingers(text, transient.CORE, NMOS, "if_p" if half == "p" else "if_n", "x_p", gate=gate)
                for half, gate in (("p", "lo_p"), ("n", "lo_n"))}
-    saves = [probe("xquad", device, NMOS, "ids") for found in devices.values() for device in found]
-    lets = "".join(f"let on_{half} = " + " + ".join(probe("xquad", device, NMOS, "ids") for device in found) + "\n"
+    saves = [probe(device, NMOS, "ids") for found in devices.values() for device in found]
+    lets = "".join(f"let on_{half} = " + " + ".join(probe(device, NMOS, "ids") for device in found) + "\n"
                    for half, found in devices.items())
     deck = transient.deck("cosira core with the rf source off", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                           "commutation", saves + ["v(lo_in_p)", "v(lo_in_n)"], lets)
@@ -433,9 +440,12 @@ def commutation(text):
     return {"width": float(width), "clo": capacitance}, cross
 
 
-def load(fitted):
+def load(fitted, text):
     """The if loads' resistance and capacitance a side at 100 MHz."""
-    deck = LOAD.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], iq=f"{fitted['iq']:.6g}")
+    wire_if = wire_capacitance(text, "if_p", [("cosira_load", "if_p"), ("cosira_quad", "if_p")])
+    wire_cm = wire_capacitance(text, "cm", [("cosira_load", "cm"), ("cosira_cmfb", "cm")])
+    deck = LOAD.format(header=os.environ["SIGNOFF_HEADER"], leaves=LEAVES, iq=f"{fitted['iq']:.6g}",
+                       wire_if=f"{wire_if:.6g}", wire_cm=f"{wire_cm:.6g}")
     log = spice.simulate(FOLDER, "load", deck)
     impedance = complex(echoed(log, "load z_real"), echoed(log, "load z_imag"))
     admittance = 2 / impedance
@@ -464,12 +474,16 @@ def model_mixer(fitted):
     spice.simulate(FOLDER, "model_mixer", deck)
 
     data = waveform.read_wrdata(FOLDER / "model_mixer.dat", ["if_p", "if_n"])
-    start = data["time"][-1] - mixer.CYCLES * mixer.PERIOD
-    grid, if_p = waveform.resample(data["time"], data["if_p"], start, mixer.PERIOD, mixer.CYCLES, mixer.POINTS)
-    _, if_n = waveform.resample(data["time"], data["if_n"], start, mixer.PERIOD, mixer.CYCLES, mixer.POINTS)
+    bench = mixer.deck_tones(source)
+    intermediate = bench["flo"] - bench["frf"]
+    period = mixer.common_period([bench["frf"], bench["flo"], intermediate, bench["fz_low"], bench["fz_high"]])
+    start = data["time"][-1] - mixer.CYCLES * period
+    grid, if_p = waveform.resample(data["time"], data["if_p"], start, period, mixer.CYCLES, mixer.POINTS)
+    _, if_n = waveform.resample(data["time"], data["if_n"], start, period, mixer.CYCLES, mixer.POINTS)
     probe_pk = mixer.deck_parameter(source, "iz_pk")
-    impedance = float(np.mean([abs(tones.phasor(grid, if_p - if_n, frequency)) / probe_pk for frequency in (50e6, 150e6)]))
-    return tones.gain_db(tones.phasor(grid, if_p - if_n, 100e6), mixer.deck_parameter(source, "vrf_pk")), impedance
+    impedance = float(np.mean([abs(tones.phasor(grid, if_p - if_n, bench[name])) / probe_pk
+                               for name in ("fz_low", "fz_high")]))
+    return tones.gain_db(tones.phasor(grid, if_p - if_n, intermediate), mixer.deck_parameter(source, "vrf_pk")), impedance
 
 
 def model_two_tone(fitted, level, name):
@@ -496,8 +510,8 @@ def main():
     switching, cross = commutation(text)
     fitted.update(switching)
     vif = float(os.environ["SIGNOFF_VDD"]) / 2 + fitted["cm_offset"]
-    fitted["rcross"] = crossing_resistance(text, fitted["iq"], vif, cross)
-    fitted.update(load(fitted))
+    fitted["rcross"] = crossing_resistance(fitted["iq"], vif, cross)
+    fitted.update(load(fitted, text))
     for name in PARAMETERS:
         print(f"model_{name} = {fitted[name]:.6g}")
 

@@ -1,15 +1,19 @@
 """DSB noise figure estimate from .noise with the lo held in each static state."""
 
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 import static
+import transient
 from cosira_meas import mixer, noise, raw, spice
 
 SOURCE = ("rrf_p", "rrf_n")
-BENCH_ONLY = ("rif", "rdc", "rlo_p", "rlo_n", "rgate_p", "rgate_n")
+BENCH_ONLY = ("rif", "rdc", "rlo_p", "rlo_n")
 IF_BLOCKS = (".xload.", ".xcmfb.", ".xquad.")
+CORE = ".xcore."
 
 RF_SOURCE = """
 vrf rfs_p rfs_n dc 0 ac 1
@@ -24,7 +28,7 @@ rlo_n lo_in_n 0 50
 xdut vdd 0 rf_p rf_n lo_in_p lo_in_n if_p if_n vcm_ref iref cosira
 
 * test currents into the quad and into the if port
-iquad xdut.x_n xdut.x_p dc 0 ac 0
+iquad xdut.xcore.x_n xdut.xcore.x_p dc 0 ac 0
 iif if_n if_p dc 0 ac 0
 """
 
@@ -44,23 +48,15 @@ write if_{name}.raw v(if_p,if_n)
 .end
 """
 
-# quad gates held at the lo crossing; the rest wired as in the top level
+# the top level with both lo phases held at the crossing voltage, overriding the buffer's outputs
 TRANSITION = RF_SOURCE + """
-xlg_p rf_p in_p cosira_coil l=20n
-xlg_n rf_n in_n cosira_coil l=20n
-xgm in_p in_n x_p x_n sn_p sn_n sp_p sp_n bias_n bias_p vdd 0 cosira_gm
-xlsn_p sn_p 0 cosira_coil l=4.5n
-xlsn_n sn_n 0 cosira_coil l=4.5n
-xlsp_p sp_p vdd cosira_coil l=9n
-xlsp_n sp_n vdd cosira_coil l=9n
-vcross cross 0 {cross}
-rgate_p cross gate_p 50
-rgate_n cross gate_n 50
-xquad x_p x_n gate_p gate_n if_p if_n 0 cosira_quad
-xload if_p if_n cm ctrl vdd cosira_load
-xcmfb cm vcm_ref ctrl bias_tail vdd 0 cosira_cmfb
-xbias iref bias_n bias_p bias_tail vdd 0 cosira_bias
-.nodeset v(iref)=0.6 v(ctrl)={{vdd-0.65}} v(if_p)={{vdd/2}} v(if_n)={{vdd/2}} v(x_p)={{vdd/2-0.08}} v(x_n)={{vdd/2-0.08}}
+rlo_p lo_in_p 0 50
+rlo_n lo_in_n 0 50
+xdut vdd 0 rf_p rf_n lo_in_p lo_in_n if_p if_n vcm_ref iref cosira
+vcross_p xdut.xcore.lo_p 0 {cross}
+vcross_n xdut.xcore.lo_n 0 {cross}
+.nodeset v(iref)=0.6 v(xdut.xcore.ctrl)={{vdd-0.65}} v(if_p)={{vdd/2}} v(if_n)={{vdd/2}}
+.nodeset v(xdut.xcore.x_p)={{vdd/2-0.08}} v(xdut.xcore.x_n)={{vdd/2-0.08}}
 .control
 set filetype=ascii
 noise v(if_p,if_n) vrf lin 1 100e6 100e6 1
@@ -76,6 +72,23 @@ def at(frequencies, values, frequency):
     if abs(frequencies[index] - frequency) > 1e3:
         raise RuntimeError(f"no point at {frequency:g} Hz")
     return values[index]
+
+
+def placed(vectors, blocks):
+    """The noise vectors with each core device's name taking its block, as .xcore.x12. becomes
+    .xcore.xquad.x12., since the extracted core is flat."""
+    renamed = {}
+    for name, values in vectors.items():
+        if CORE in name:
+            head, _, tail = name.partition(CORE)
+            device, dot, rest = tail.partition(".")
+            # the extraction's 1e15 ohm ties of floating nets (rfloat*) lie in no block
+            block = blocks.get(device, "extraction" if device.startswith("rfloat") else None)
+            if block is None:
+                raise RuntimeError(f"noise device {name} is no device of the extracted core")
+            name = f"{head}{CORE}{block}.{device}{dot}{rest}"
+        renamed[name] = values
+    return renamed
 
 
 def grouped(vectors, frequency):
@@ -110,13 +123,14 @@ def measure(title, extra_control=""):
     name, and runs after the noise bench's own.
     """
     settled = static.settle()
+    blocks = transient.blocks(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
 
     states = []
     for name in static.STATES:
         circuit = (static.STIMULUS + STATIC).format(**static.fill(f"{title}, state {name}"))
         control = CONTROL.format(name=name).replace(".endc", extra_control.format(name=name) + ".endc", 1)
         state = static.run_state(name, circuit, control, settled["x_mean"])[1]
-        vectors = raw.read_raw(static.FOLDER / f"noise_{name}.raw")
+        vectors = placed(raw.read_raw(static.FOLDER / f"noise_{name}.raw"), blocks)
         states.append({
             "name": name, "vth": state["vth"], "vectors": vectors,
             "900": grouped(vectors, 900e6), "1100": grouped(vectors, 1100e6), "100": grouped(vectors, 100e6),
@@ -132,7 +146,7 @@ def measure(title, extra_control=""):
     cross = float(np.mean(mixer.crossings(lo_p, lo_n)))
     text = (static.STIMULUS + TRANSITION).format(**static.fill(f"{title}, switches in transition"), cross=cross)
     spice.simulate(static.FOLDER, "transition", text)
-    vectors = raw.read_raw(static.FOLDER / "noise_transition.raw")
+    vectors = placed(raw.read_raw(static.FOLDER / "noise_transition.raw"), blocks)
     transition = {"share": share, "cross": cross, "vectors": vectors, "switching": grouped(vectors, 100e6)["quad"]}
     return settled, states, transition
 

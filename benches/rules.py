@@ -3,10 +3,10 @@
 import sys
 from pathlib import Path
 
-from cosira_meas import rules
+from cosira_meas import cells, rules
 
 FOLDER = Path("build/gds")
-CELLS = ["cosira_gm", "cosira_quad", "cosira_cmfb"]
+CELLS = cells.DRAWN
 
 
 def main():

@@ -21,10 +21,10 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 
 .control
-save v(vdd) v(if_p) v(if_n) v(xdut.lo_p)
+save v(vdd) v(if_p) v(if_n) v(vcm_ref) v(xdut.xcore.lo_p)
 tran 10p 600n 0 10p uic
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vdd) v(if_p) v(if_n) v(xdut.lo_p)
+wrdata startup.dat v(vdd) v(if_p) v(if_n) v(vcm_ref) v(xdut.xcore.lo_p)
 .endc
 .end

@@ -32,21 +32,21 @@ rlo_p los_p lo_in_p 50
 rlo_n los_n lo_in_n 50
 xdut vdd 0 rf_p rf_n lo_in_p lo_in_n if_p if_n vcm_ref iref cosira
 {nodeset_a}.control
-save v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n)
+save v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.lo_p) v(xdut.xcore.lo_n)
 tran 5p 60n 40n 5p
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n)
+wrdata settle.dat v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.lo_p) v(xdut.xcore.lo_n)
 .endc
 .end
 """
 
 # an operating point near the running one in each lo state, so that newton converges from it at once
-NEAR = """.nodeset v(iref)=0.6 v(xdut.ctrl)={vdd-0.65} v(if_p)={vdd/2} v(if_n)={vdd/2}
-.nodeset v(xdut.x_p)={vdd/2-0.08} v(xdut.x_n)={vdd/2-0.08}
+NEAR = """.nodeset v(iref)=0.6 v(xdut.xcore.ctrl)={vdd-0.65} v(if_p)={vdd/2} v(if_n)={vdd/2}
+.nodeset v(xdut.xcore.x_p)={vdd/2-0.08} v(xdut.xcore.x_n)={vdd/2-0.08}
 """
-NODESETS = {"a": NEAR + ".nodeset v(xdut.lo_p)={vdd} v(xdut.lo_n)=0 v(xdut.xlobuf.latch_p)={vdd} v(xdut.xlobuf.latch_n)=0\n",
-            "b": NEAR + ".nodeset v(xdut.lo_p)=0 v(xdut.lo_n)={vdd} v(xdut.xlobuf.latch_p)=0 v(xdut.xlobuf.latch_n)={vdd}\n"}
+NODESETS = {"a": NEAR + ".nodeset v(xdut.xcore.lo_p)={vdd} v(xdut.xcore.lo_n)=0 v(xdut.xcore.xlobuf_latch_p)={vdd} v(xdut.xcore.xlobuf_latch_n)=0\n",
+            "b": NEAR + ".nodeset v(xdut.xcore.lo_p)=0 v(xdut.xcore.lo_n)={vdd} v(xdut.xcore.xlobuf_latch_p)=0 v(xdut.xcore.xlobuf_latch_n)={vdd}\n"}
 
 # currents that push the lo buffer's latch into state a or b for a first operating point
 KICK = """
@@ -60,33 +60,33 @@ write kick_{name}.raw
 .endc
 .end
 """
-KICKS = {"a": {"into_p": "0", "from_p": "xdut.xlobuf.latch_p", "into_n": "xdut.xlobuf.latch_n", "from_n": "0"},
-         "b": {"into_p": "xdut.xlobuf.latch_p", "from_p": "0", "into_n": "0", "from_n": "xdut.xlobuf.latch_n"}}
+KICKS = {"a": {"into_p": "0", "from_p": "xdut.xcore.xlobuf_latch_p", "into_n": "xdut.xcore.xlobuf_latch_n", "from_n": "0"},
+         "b": {"into_p": "xdut.xcore.xlobuf_latch_p", "from_p": "0", "into_n": "0", "from_n": "xdut.xcore.xlobuf_latch_n"}}
 
 # op lines of a static deck, after the nodesets that hold its state; the bench's control lines follow
 STATE = """
 .control
 op
-echo "state lo_p = $&v(xdut.lo_p)"
-echo "state lo_n = $&v(xdut.lo_n)"
-echo "state x_p = $&v(xdut.x_p)"
-echo "state x_n = $&v(xdut.x_n)"
+echo "state lo_p = $&v(xdut.xcore.lo_p)"
+echo "state lo_n = $&v(xdut.xcore.lo_n)"
+echo "state x_p = $&v(xdut.xcore.x_p)"
+echo "state x_n = $&v(xdut.xcore.x_n)"
 echo "state vth = $&{switch}[vth]"
 """
 
 STATES = ("a", "b")
 
 
-def fill(title, top=None):
-    return {"title": title, "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "top": top or ROOT / "spice/cosira.spice", "nodeset_a": NODESETS["a"]}
+def fill(title, cells=None):
+    return {"title": title, "header": os.environ["SIGNOFF_HEADER"], "netlist": cells or os.environ["SIGNOFF_NETLIST"],
+            "top": ROOT / "spice/cosira.spice", "nodeset_a": NODESETS["a"]}
 
 
 def state_lines():
     """STATE, reading the threshold of one finger of the switch from x_p to if_p under lo_p."""
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    switch = netlist.find_fingers(text, "cosira_quad", "sg13_lv_nmos", "if_p", "x_p", gate="lo_p")[0]
-    return STATE.replace("{switch}", f"@n.xdut.xquad.{switch}.nsg13_lv_nmos")
+    switch = netlist.find_fingers(text, "cosira_core", "sg13_lv_nmos", "if_p", "x_p", gate="lo_p")[0]
+    return STATE.replace("{switch}", f"@n.xdut.xcore.{switch}.nsg13_lv_nmos")
 
 
 def settle():

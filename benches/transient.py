@@ -11,39 +11,50 @@ FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 TEMPLATE = ROOT / "benches/mixer.sp"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
+CORE = "cosira_core"
+BLOCKS = ("cosira_core", "cosira_gm", "cosira_quad", "cosira_lobuf", "cosira_load", "cosira_cmfb", "cosira_bias")
+
 # transconductors and loads, found by the nets on their drain and source
 SATURATED = {
-    "gm_n_p": ("xgm", "cosira_gm", NMOS, "x_p", "sn_p"),
-    "gm_n_n": ("xgm", "cosira_gm", NMOS, "x_n", "sn_n"),
-    "gm_p_p": ("xgm", "cosira_gm", PMOS, "x_p", "sp_p"),
-    "gm_p_n": ("xgm", "cosira_gm", PMOS, "x_n", "sp_n"),
-    "load_p": ("xload", "cosira_load", PMOS, "if_p", "vdd"),
-    "load_n": ("xload", "cosira_load", PMOS, "if_n", "vdd"),
+    "gm_n_p": (NMOS, "x_p", "sn_p"),
+    "gm_n_n": (NMOS, "x_n", "sn_n"),
+    "gm_p_p": (PMOS, "x_p", "sp_p"),
+    "gm_p_n": (PMOS, "x_n", "sp_n"),
+    "load_p": (PMOS, "if_p", "vdd"),
+    "load_n": (PMOS, "if_n", "vdd"),
 }
 MARGIN = re.compile(r"(?m)^margin (\w+) (\d+) = (\S+)$")
 
 
-def path(instance, device, model):
-    return f"@n.xdut.{instance}.{device}.n{model}"
+def path(device, model):
+    return f"@n.xdut.xcore.{device}.n{model}"
+
+
+def blocks(text):
+    """{device: block instance} of the extracted core in text, from the schematics under spice/."""
+    schematics = "".join((ROOT / f"spice/{cell}.spice").read_text() for cell in BLOCKS)
+    return netlist.block_map(text, schematics, CORE)
 
 
 def currents(text):
     """{vector: [device paths whose ids add up to it]} for the quad halves and the lo buffer."""
     sums = {}
     for half in ("p", "n"):
-        sums[f"iq_{half}"] = [path("xquad", device, NMOS) for drain in ("if_p", "if_n")
-                              for device in netlist.find_fingers(text, "cosira_quad", NMOS, drain, f"x_{half}")]
-    buffer = [item.name for item in netlist.instances(text, "cosira_lobuf") if item.model == PMOS and item.nets[2] == "vdd"]
+        sums[f"iq_{half}"] = [path(device, NMOS) for drain in ("if_p", "if_n")
+                              for device in netlist.find_fingers(text, CORE, NMOS, drain, f"x_{half}")]
+    placed = blocks(text)
+    buffer = [item.name for item in netlist.instances(text, CORE)
+              if placed[item.name] == "xlobuf" and item.model == PMOS and "vdd" in (item.nets[0], item.nets[2])]
     if not buffer:
-        raise ValueError("no pmos of cosira_lobuf has its source on vdd")
-    sums["lobuf"] = [path("xlobuf", device, PMOS) for device in buffer]
+        raise ValueError("no pmos of the lo buffer has its source on vdd")
+    sums["lobuf"] = [path(device, PMOS) for device in buffer]
     return sums
 
 
 def saturated(text):
     """{device: [probe paths of its fingers]} of the transconductors and loads."""
-    return {device: [path(instance, name, model) for name in netlist.find_fingers(text, cell, model, drain, source)]
-            for device, (instance, cell, model, drain, source) in SATURATED.items()}
+    return {device: [path(name, model) for name in netlist.find_fingers(text, CORE, model, drain, source)]
+            for device, (model, drain, source) in SATURATED.items()}
 
 
 def margin_lines(probes):
@@ -101,7 +112,8 @@ def run(name, header, netlist_path, title="cosira mixer", saturation=False):
     lines = margin_lines(probes) if probes else ""
     log = spice.simulate(FOLDER, name, deck(title, header, netlist_path, name, saves, lines))
     data = waveform.read_wrdata(FOLDER / f"{name}.dat", mixer.NAMES)
-    found = mixer.figures(data, mixer.deck_parameter(source, "vrf_pk"), mixer.deck_parameter(source, "iz_pk"))
+    found = mixer.figures(data, mixer.deck_parameter(source, "vrf_pk"), mixer.deck_parameter(source, "iz_pk"),
+                          mixer.deck_tones(source))
     if probes:
         found["margins"] = margins(log, probes)
     return found

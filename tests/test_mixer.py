@@ -5,6 +5,7 @@ from cosira_meas import mixer
 
 VRF = 4.472e-3
 PROBE = 10e-6
+TONES = {"frf": 900e6, "flo": 1e9, "fz_low": 50e6, "fz_high": 150e6}
 
 
 def record(cm_offset=0.02, if_amplitude=0.03, lo_leak=1e-3, supply_ma=5.0, quad=(0.6e-3, 0.5e-3)):
@@ -26,7 +27,7 @@ def record(cm_offset=0.02, if_amplitude=0.03, lo_leak=1e-3, supply_ma=5.0, quad=
 
 
 def test_figures_of_known_tones():
-    found = mixer.figures(record(), VRF, PROBE)
+    found = mixer.figures(record(), VRF, PROBE, TONES)
     assert found["gain_db"] == pytest.approx(20 * np.log10(0.03 / VRF), abs=1e-3)
     assert found["power_mw"] == pytest.approx(6.0, rel=1e-6)
     assert found["cm_error_mv"] == pytest.approx(20, rel=1e-4)
@@ -43,15 +44,15 @@ def test_figures_of_known_tones():
 
 
 def test_common_mode_error_of_either_sign_counts():
-    above = mixer.figures(record(cm_offset=0.055), VRF, PROBE)["cm_error_mv"]
-    below = mixer.figures(record(cm_offset=-0.055), VRF, PROBE)["cm_error_mv"]
+    above = mixer.figures(record(cm_offset=0.055), VRF, PROBE, TONES)["cm_error_mv"]
+    below = mixer.figures(record(cm_offset=-0.055), VRF, PROBE, TONES)["cm_error_mv"]
     assert above == pytest.approx(55, rel=1e-4)
     assert below == pytest.approx(55, rel=1e-4)
 
 
 def test_headroom_takes_the_weaker_half_in_either_order():
-    first = mixer.figures(record(quad=(0.6e-3, 0.4e-3)), VRF, PROBE)["iq_headroom"]
-    second = mixer.figures(record(quad=(0.4e-3, 0.6e-3)), VRF, PROBE)["iq_headroom"]
+    first = mixer.figures(record(quad=(0.6e-3, 0.4e-3)), VRF, PROBE, TONES)["iq_headroom"]
+    second = mixer.figures(record(quad=(0.4e-3, 0.6e-3)), VRF, PROBE, TONES)["iq_headroom"]
     assert first == pytest.approx(4.0, rel=1e-4)
     assert second == pytest.approx(4.0, rel=1e-4)
 
@@ -69,10 +70,32 @@ def test_missing_vector_and_short_record_fail():
     data = record()
     del data["iq_n"]
     with pytest.raises(KeyError):
-        mixer.figures(data, VRF, PROBE)
+        mixer.figures(data, VRF, PROBE, TONES)
     short = {name: values[:1000] for name, values in record().items()}
     with pytest.raises(ValueError):
-        mixer.figures(short, VRF, PROBE)
+        mixer.figures(short, VRF, PROBE, TONES)
+
+
+def test_tones_come_from_the_deck():
+    deck = ".param vrf_pk=4.472m\n.param frf=900e6 flo=1e9 fz_low=50e6 fz_high=150e6\n"
+    assert mixer.deck_tones(deck) == pytest.approx(TONES)
+    with pytest.raises(ValueError):
+        mixer.deck_tones(".param frf=900e6 flo=1e9 fz_low=50e6\n")
+
+
+def test_common_period_of_the_tones():
+    assert mixer.common_period([900e6, 1e9, 100e6, 50e6, 150e6]) == pytest.approx(20e-9)
+    assert mixer.common_period([905e6, 1e9]) == pytest.approx(200e-9)
+    with pytest.raises(ValueError):
+        mixer.common_period([900.5, 1e9])
+
+
+def test_a_moved_tone_fails_rather_than_reading_another_bin():
+    # the record holds 900 MHz and 1 GHz; a bench that says 905 MHz needs a window of 5 x 200 ns
+    with pytest.raises(ValueError):
+        mixer.figures(record(), VRF, PROBE, dict(TONES, frf=905e6))
+    with pytest.raises(ValueError):
+        mixer.figures(record(), VRF, PROBE, dict(TONES, flo=850e6))
 
 
 def test_phases_that_never_cross_fail():

@@ -1,6 +1,11 @@
 import pytest
 
+from pathlib import Path
+
+from cosira_meas import netlist
 from cosira_meas.netlist import find_device, find_fingers, find_top_device, instances, top_instances
+
+CASES = Path(__file__).parent / "cases"
 
 NMOS = "sg13_lv_nmos"
 
@@ -106,3 +111,47 @@ def test_fingers_on_a_schematic(quad):
 def test_no_fingers_raise(fingers, model, drain, source):
     with pytest.raises(ValueError):
         find_fingers(fingers, "cosira_quad", model, drain, source)
+
+
+def test_block_map_of_a_flat_core():
+    flat = (CASES / "core_flat.spice").read_text()
+    schematics = (CASES / "core_schematic.spice").read_text()
+    placed = netlist.block_map(flat, schematics, "core")
+    # fingers with either orientation, a resistor and the pmos match their schematic devices
+    assert {name: placed[name] for name in ("x0", "x1", "x2", "x3")} == dict.fromkeys(("x0", "x1", "x2", "x3"), "xpair")
+    assert placed["x4"] == "xleg" and placed["x5"] == "xleg"
+    # a bent resistor's segments match no schematic device and fall to the one block with an rsil
+    assert placed["x6"] == "xleg" and placed["x7"] == "xleg"
+    assert placed["x8"] == "dummy"
+
+
+def test_block_map_of_a_device_in_no_block_fails():
+    schematics = (CASES / "core_schematic.spice").read_text()
+    stray = (CASES / "core_flat.spice").read_text().replace(".ends core", "X9 in out cap_cmim l=5u w=5u\n.ends core")
+    stray = stray.replace("X5 out bias cap_cmim", "X5 out bias2 cap_cmim")
+    with pytest.raises(ValueError):
+        netlist.block_map(stray, schematics, "core")
+    with pytest.raises(ValueError):
+        netlist.block_map(stray, schematics, "nocore")
+
+
+def test_split_net_moves_only_the_named_devices():
+    flat = (CASES / "core_flat.spice").read_text()
+    split = netlist.split_net(flat, "core", "out", "out_amp", ["x4"])
+    assert "X4 out_amp bias vdd vdd sg13_lv_pmos" in split
+    assert "X2 out bias" in split and "Cw1 out vss" in split
+    with pytest.raises(ValueError):
+        netlist.split_net(flat, "core", "out", "out_amp", ["x0"])
+    with pytest.raises(ValueError):
+        netlist.split_net(flat, "core", "out", "out_amp", ["x99"])
+
+
+def test_wiring_sums_the_capacitors_on_a_net():
+    flat = (CASES / "core_flat.spice").read_text()
+    assert netlist.wiring(flat, "core", "out") == pytest.approx(5.5e-15)
+    assert netlist.wiring(flat, "core", "xpair_mid") == pytest.approx(1e-15)
+    assert netlist.wiring(flat, "core", "bias") == 0
+    with pytest.raises(ValueError):
+        netlist.wiring(flat, "nocore", "out")
+    with pytest.raises(ValueError):
+        netlist.wiring(flat.replace("3.5e-15", "3.5x"), "core", "out")

@@ -43,3 +43,18 @@ def test_garbled_records_fail():
         settling.settle_time([0, 2e-9, 1e-9], [0.6, 0.6, 0.6], PERIOD, 5e-3)
     with pytest.raises(ValueError):
         settling.settle_time([0, 1e-9], [0.6, np.nan], PERIOD, 5e-3)
+
+
+def test_band_time_about_a_reference():
+    # settles at 0.6 V after 50 ns: inside 40 mV of 0.62 V from then, never inside 40 mV of 0.7 V
+    time, values = record(50e-9)
+    assert settling.band_time(time, values, PERIOD, 0.62, 40e-3) == pytest.approx(50e-9, abs=1e-12)
+    assert settling.band_time(time, values, PERIOD, 0.7, 40e-3) is None
+    # a step from below enters the band at the same time
+    time, values = record(70e-9, step=-0.1)
+    assert settling.band_time(time, values, PERIOD, 0.6, 40e-3) == pytest.approx(70e-9, abs=1e-12)
+
+
+def test_band_time_of_a_short_record_fails():
+    with pytest.raises(ValueError):
+        settling.band_time(np.linspace(0, 10e-9, 1001), np.full(1001, 0.6), PERIOD, 0.6, 40e-3)

@@ -70,10 +70,16 @@ def _cards(lines):
         yield card
 
 
-def isolate(text, block=None):
-    """The netlist with mm_ok=0 on every kit device outside block, or on all of them without one."""
+def isolate(text, block=None, placed=None):
+    """The netlist with mm_ok=0 on every kit device outside block, or on all of them without one.
+
+    placed maps the devices of a flat extracted core to their block instances (see
+    netlist.block_map); a block's devices are then found by it rather than by subcircuit.
+    """
     blocks = netlist._parse(text, False)
     if block is None:
+        kept = set()
+    elif block in BLOCKS and placed is not None:
         kept = set()
     elif block in BLOCKS and BLOCKS[block] in blocks:
         kept = _kept(blocks, BLOCKS[block])
@@ -85,10 +91,10 @@ def isolate(text, block=None):
     for subckt, indices in _cards(lines):
         joined = " ".join([re.split(r";|\s\$", lines[indices[0]], maxsplit=1)[0]]
                           + [re.split(r";|\s\$", lines[index], maxsplit=1)[0].strip()[1:] for index in indices[1:]])
-        model = netlist._instance(indices[0] + 1, joined.lower()).model
-        if model not in KIT_DEVICES:
+        card = netlist._instance(indices[0] + 1, joined.lower())
+        if card.model not in KIT_DEVICES:
             continue
-        if subckt in kept:
+        if subckt in kept or (block is not None and placed is not None and placed.get(card.name) == f"x{block}"):
             mismatched += 1
             continue
         cleared += 1
@@ -124,6 +130,8 @@ def block_of(device, source, skip):
     if device in skip:
         return None
     place = f".{device}."
+    if ".dummy." in place or ".extraction." in place:
+        return None
     for block in BLOCKS:
         if f".x{block}." in place:
             return block

@@ -164,3 +164,122 @@ def find_fingers(text, subckt, model, drain, source, gate=None):
     if not found:
         raise ValueError(f"no {model} in {subckt} between {drain} and {source}" + (f" with gate {gate}" if gate else ""))
     return found
+
+
+def _terminals(item):
+    """A device's identity for block matching: its model, its gate for a MOS, and its other terminals
+    as a set, leaving out the bulk or body (the last net of a MOS and of a three-pin resistor)."""
+    nets = item.nets
+    if item.model in ("sg13_lv_nmos", "sg13_lv_pmos") and len(nets) == 4:
+        return (item.model, nets[1], frozenset((nets[0], nets[2])))
+    if len(nets) == 3:
+        nets = nets[:2]
+    return (item.model, None, frozenset(nets))
+
+
+def block_map(flat, schematics, subckt):
+    """{device: block instance} for a flat extraction of subckt, whose schematic places blocks.
+
+    flat holds the extracted subckt, schematics its schematic with every block's subcircuit.
+    The extraction names a block's own nets <instance>_<net>, as signoff's does. A device
+    belongs to the block with a schematic device of the same model, gate and terminals. A
+    device that matches none takes the block whose own nets it touches; one on a net that only
+    the extraction has (a bent resistor's segment) takes the only block that holds its model;
+    one with every pin on a rail is a shorted dummy. Any other device raises.
+    """
+    blocks = _parse(schematics, False)
+    top = blocks.get(subckt.lower())
+    if top is None:
+        raise ValueError(f"the schematics hold no subcircuit {subckt}")
+    ports = {}
+    for line_words in (card.split() for _, card in _cards(schematics, False)):
+        if line_words[0] == ".subckt" and len(line_words) > 1:
+            ports[line_words[1]] = line_words[2:]
+
+    signatures, models, own, known = {}, {}, {}, set()
+    for block in top:
+        if block.model not in blocks:
+            raise ValueError(f"{subckt} places {block.model}, which the schematics do not define")
+        mapping = dict(zip(ports[block.model], block.nets))
+        for item in blocks[block.model]:
+            nets = tuple(mapping.get(net, f"{block.name}_{net}") for net in item.nets)
+            key = _terminals(Instance(item.name, nets, item.model))
+            signatures.setdefault(key, set()).add(block.name)
+            models.setdefault(item.model, set()).add(block.name)
+            own.update({net: block.name for net in nets if net.startswith(f"{block.name}_")})
+            known.update(nets)
+
+    found, pending = {}, []
+    for item in instances(flat, subckt):
+        owners = signatures.get(_terminals(item), set())
+        if len(owners) == 1:
+            found[item.name] = owners.pop()
+        else:
+            pending.append(item)
+
+    for item in pending:
+        owners = {own[net] for net in item.nets if net in own}
+        if not owners and any(net not in known for net in item.nets):
+            owners = models.get(item.model, set())
+        if all(net in ("vdd", "vss") for net in item.nets):
+            found[item.name] = "dummy"
+        elif len(owners) == 1:
+            found[item.name] = next(iter(owners))
+        else:
+            raise ValueError(f"device {item.name} ({item.model} on {' '.join(item.nets)}) lies in no one block")
+    return found
+
+
+def split_net(text, subckt, net, new, devices):
+    """The netlist with the named devices of subckt moved from net to a new net, new.
+
+    The wiring capacitors stay on net, so a source placed between new and net reads the
+    devices' own current. Raises unless every named device has a pin on net.
+    """
+    net, new = net.lower(), new.lower()
+    wanted = {device.lower() for device in devices}
+    if not wanted:
+        raise ValueError(f"no device to move off {net}")
+    lines, moved, inside = text.splitlines(), set(), False
+    for index, line in enumerate(lines):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword in wanted:
+            pins = [word for word in words[1:] if "=" not in word][:-1]
+            if net not in [pin.lower() for pin in pins]:
+                raise ValueError(f"device {words[0]} has no pin on {net}")
+            words = [words[0]] + [new if position < len(pins) and word.lower() == net else word
+                                  for position, word in enumerate(words[1:])]
+            lines[index] = " ".join(words)
+            moved.add(keyword)
+    if moved != wanted:
+        raise ValueError(f"no device {', '.join(sorted(wanted - moved))} in {subckt}")
+    return "\n".join(lines) + "\n"
+
+
+def wiring(text, subckt, net):
+    """The sum of the capacitors in subckt with a pin on net, in F, as an extraction's wiring
+    capacitors (Cw*) give a net's load."""
+    net, total, inside, seen = net.lower(), 0.0, False, False
+    for number, card in _cards(text, False):
+        words = card.split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt.lower()
+            seen = seen or inside
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("c"):
+            if len(words) < 4:
+                raise ValueError(f"line {number}: can't read the capacitor: {card[:80]}")
+            if net in words[1:3]:
+                found = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(meg|[kmunpf]?)", words[3])
+                if not found:
+                    raise ValueError(f"line {number}: can't read the capacitance {words[3]}")
+                total += float(found[1]) * SCALE[found[2]]
+    if not seen:
+        raise ValueError(f"no subcircuit {subckt!r} in the netlist")
+    return total

@@ -46,3 +46,17 @@ def swing_time(time, values, period, least):
     if below.size and below[-1] == starts.size - 1:
         raise ValueError("the swing is still short at the end of the record")
     return 0.0 if below.size == 0 else float(starts[below[-1]] + period - starts[0])
+
+
+def band_time(time, values, period, target, band, final_periods=20):
+    """The end of the last period whose mean lies further than band from target, or None when
+    the mean of the last final_periods periods lies outside the band (it never settles there)."""
+    band = positive_number(band, "band")
+    target = finite_array([target], "target")[0]
+    starts, means, _ = period_means(time, values, period)
+    if final_periods >= starts.size:
+        raise ValueError("the record is too short for its final value")
+    if abs(means[-final_periods:].mean() - target) > band:
+        return None
+    outside = np.nonzero(np.abs(means - target) > band)[0]
+    return 0.0 if outside.size == 0 else float(starts[outside[-1]] + period - starts[0])
