@@ -82,7 +82,7 @@ datasheet: packages
 	$(KLAYOUT_PYTHON) layout/pictures.py build/gds doc
 
 blocks: netlists model
-	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $(CORNER) $(AT) --samples 0
+	signoff sim benches/blocks/cosira_blocks.toml $(BLOCK_BENCHES) --corner $(CORNER) $(AT) --samples 0
 
 test: packages
 	python3 -m pytest -q
