@@ -17,13 +17,13 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 import results_table
-from cosira_meas import raw, sparams, tones, twotone
+from cosira_meas import cells, raw, sparams, tones, twotone
 
 CONFIG = Path("signoff/cosira.toml")
 CROSSINGS_CONFIG = Path("benches/crossings/cosira_crossings.toml")
 DOC = Path("doc")
 RECORDS = DOC / "records"
-DRAWN_PICTURES = ("cosira_gm", "cosira_quad", "cosira_cmfb")
+DRAWN_PICTURES = (cells.CORE, *cells.BLOCKS)
 
 # 640 x 400 pixels
 FIGURE_SIZE = (6.4, 4.0)
@@ -497,9 +497,9 @@ class Datasheet:
             found.append((row["about"], limit_text(row), number(value), row.get("unit", ""), where, status,
                           source_of(bench, run, self.config), f"`{run}`"))
         words = (f"The figures come from {self.run_words}. 'From' names what each figure was measured on. On the"
-                 " extracted core, the drawn cells (cosira_gm, cosira_quad, cosira_cmfb) are simulated from Magic's"
-                 " extraction with each device's fingers folded, and the load, bias, LO buffer and coils from their"
-                 " schematics with estimated wire loads. 'Where' names the corner or mismatch sample of the worst value."
+                 " extracted core, the whole drawn core (cosira_core, its six blocks and the straps between them) is"
+                 " simulated from Magic's extraction with each device's fingers folded, and the coils from their lumped"
+                 " models. 'Where' names the corner or mismatch sample of the worst value."
                  " A row that the specification sets at fewer corners is judged at those corners alone. A row whose bench"
                  " was not part of the run is marked as not measured in this run.")
         if borrowed:

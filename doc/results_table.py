@@ -14,7 +14,7 @@ END = "<!-- end of results -->"
 CONFIG = Path("signoff/cosira.toml")
 
 # what each bench simulates or measures
-SOURCES = {"rules": "drawn GDS", "model": "model"}
+SOURCES = {"rules": "drawn GDS", "antenna": "drawn GDS", "model": "model"}
 MIXED = "extracted core"
 
 
@@ -47,10 +47,10 @@ def main(table_path, run):
     table = tagged(Path(table_path).read_text().strip(), rows_by_about(CONFIG))
     block = "\n".join([
         START,
-        f"From {run}. 'From' names what each figure was measured on. On the extracted core, the"
-        " drawn cells (cosira_gm, cosira_quad, cosira_cmfb) are simulated from Magic's extraction with"
-        " each device's fingers folded, and the load, bias, LO buffer and coils from their schematics"
-        " with estimated wire loads; signoff's status calls such a mixed netlist the schematic."
+        f"From {run}. 'From' names what each figure was measured on. The extracted core is Magic's"
+        " extraction of the whole drawn core (cosira_core, its six blocks and the straps between them)"
+        " with each device's fingers folded, and the coils are the lumped models outside it; signoff's"
+        " status calls a netlist with any schematic in it (here the coils) the schematic."
         " The noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.",
         "",
         table,
