@@ -214,3 +214,75 @@ bench's decks and transistor two-tones at fast with and without the fault.
      - cosmetic
      - A case where the weaker tone changes side between the levels.
      - tests/test_twotone.py.
+
+
+Review of the drawn cells and the whole core
+--------------------------------------------
+
+A layout review of the three drawn cells, and the plan's section on the whole
+core drawn, gave the findings below. S1 is the start-up finding of the plan's
+review table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The kit's antenna deck reported Ant.b on every gate finger of
+       cosira_gm (194 items): each coupling MIM puts about 2540 um2 of Metal5
+       on about 12 um2 of gate. signoff runs no antenna rules.
+     - blocks
+     - A minimum dpantenna (p+ in an n-well on vdd) on each of the four gate
+       nets, in the schematic and the layout, reverse biased with the gates 0.5
+       to 0.9 V below vdd. The bias cell's sense gate under its replica MIM got
+       one too. The n+ dantenna stalled the start-up transient (doc/failures.rst).
+     - the antenna row at zero: benches/antenna.py runs the kit's deck on
+       every drawn cell and the core.
+   * - The gm halves were mirrored, not common-centroid (NMOS centroids 28.5 um
+       apart, PMOS 30.2 um), with no dummies, and the quad current is In less
+       Ip.
+     - margin
+     - Each device split in two, both rows placed A B B A with a tied-off dummy
+       at each end. Mp is two 18-finger devices of 2 um (72 um a half, Ip
+       about 2.7 % lower).
+     - lvs of cosira_gm; doc/layout.rst gives the placement.
+   * - No substrate tie between the gm's NMOS and PMOS rows.
+     - margin
+     - A ptap strip between the rows.
+     - drc and the project's LU.b row on every drawn cell.
+   * - About 270 bare decimal numbers in the layout scripts, one gate strap
+       written four times.
+     - cosmetic
+     - Positions from the placed PCells' own shapes (Drawing.mos), one strap
+       function (Drawing.gate_strap), a short reason for each constant left.
+     - none needed.
+   * - S1. The start-up bench compared the common mode with its own final
+       mean, so a latched loop passed, and the transconductor currents came up
+       in the wrong order (431 ns at slow).
+     - margin
+     - The post fails unless the settled common mode lies within 40 mV of
+       vcm_ref. A start-up kick on the NMOS reference, a hold on the PMOS
+       reference released by a replica of the gate feed, a tail chain of the
+       CMFB's own and 40 uA tails (doc/failures.rst).
+     - startup at every corner; the cmfb_swap fault is aimed at startup as
+       well as cmfb_phase_margin.
+   * - benches/noise.py typed out its own copy of the top-level wiring for the
+       switch noise in transition, without the wire capacitors.
+     - blocks
+     - The transition run places the same top level as every other bench and
+       holds the two LO phases at the crossing voltage.
+     - noise at every corner on the extracted core.
+   * - python/cosira_meas/mixer.py read the quad current at 900 MHz and the LO
+       at the IF at 1 GHz as fixed numbers.
+     - cosmetic
+     - The tones come from the mixer deck's .param line, and the window is the
+       common period of all of them.
+     - tests/test_mixer.py: a bench that moves the RF or the LO fails.
+   * - The wires between blocks were estimates (cw* in the top level).
+     - blocks
+     - The six blocks are drawn and placed in cosira_core with straps of equal
+       length for x, lo and if; every row runs on its one extraction.
+     - lvs of cosira_core; doc/layout.rst gives the capacitance of each pair.

@@ -524,7 +524,7 @@ def draw(d):
 
     # replica feed above the band, its replica end under the replica cap's landing
     feed_y = grid(band_top + MARGIN + LANDING / 2 - layer_box(d, replica_feed, "EXTBlock", TURN).height() / 2)
-    (replica_end, feed_end), _ = resistor(d, top, replica_feed, grid(hold["well"][2] + WELL_CLEAR), feed_y)
+    (replica_end, feed_end), feed_block = resistor(d, top, replica_feed, grid(hold["well"][2] + WELL_CLEAR), feed_y)
     channel.riser("bias_n", feed_end.center().x, feed_end.center().y)
     replica_x = grid(replica_end.center().x)
     hold["channel"].riser("replica", replica_x, replica_end.center().y)
@@ -533,11 +533,19 @@ def draw(d):
     landing(d, top, *replica_landing)
 
     # antenna diode on the replica column, because xcrep's top plate is far beyond the antenna ratio of xmsn's gate
-    diode = d.device("dantenna", w="0.48u", l="0.48u")
+    diode = d.device("dpantenna", w="0.48u", l="0.48u")
     contact = layer_box(d, diode, "Cont")
     diode_y = grid(replica_landing[3] + PLATE_SPACE + PIN)
-    d.place(top, diode, grid(replica_x - contact.center().x), grid(diode_y - contact.center().y))
+    diode_at = place_device(d, top, diode, grid(replica_x - contact.center().x), grid(diode_y - contact.center().y))
     d.stack(top, "Metal1", "Metal3", replica_x - LINE / 2, diode_y - PIN / 2, replica_x + LINE / 2, diode_y + PIN / 2)
+
+    # its n-well joins the hold's, which the band's n-tap ties to vdd
+    diode_well = layer_box(d, diode, "NWell", diode_at)
+    if diode_well.bottom < hold["well"][1] or diode_well.top > hold["well"][3]:
+        raise RuntimeError("the antenna diode lies beyond the hold's n-well")
+    if diode_well.bottom < feed_block.top + WELL_CLEAR:
+        raise RuntimeError("the antenna diode's n-well comes near the replica feed")
+    d.box(top, "NWell", hold["well"][2], diode_well.bottom, diode_well.right, diode_well.top)
 
     # kick from the hold's channel down to the band's, for the gates of xmken and xmkoff
     steps = int(round((hold["well"][2] - hold["well"][0]) / SEARCH_STEP))

@@ -131,7 +131,7 @@ def draw(d):
     coupling = d.device("cmim", w="49u", l="49u")
     capacitor = d.device("cmim", w="23u", l="23u")
     feed = d.device("rppd", w="1u", l="19u", b=0)
-    diode = d.device("dantenna", w="0.48u", l="0.48u")
+    diode = d.device("dpantenna", w="0.48u", l="0.48u")
 
     # outline and side column
     coupling_box = coupling.dbbox()
@@ -187,8 +187,8 @@ def draw(d):
     for left, right in p_dummies:
         d.box(top, "Metal1", left, pmos_y, right, ntap_y + ntap_metal.bottom)
     well = d.place(top, ntap, centre - half, ntap_y)
-    d.box(top, "NWell", centre - half - DUMMY_GAP, pmos_y + extent(d, pmos, "NWell").bottom,
-          centre + half + DUMMY_GAP, well.top)
+    nwell = (centre - half - DUMMY_GAP, pmos_y + extent(d, pmos, "NWell").bottom, centre + half + DUMMY_GAP, well.top)
+    d.box(top, "NWell", *nwell)
 
     # lanes
     span = (slot[1][0], slot[4][1])
@@ -266,6 +266,7 @@ def draw(d):
     coupling_plate = extent(d, coupling, "TopMetal1")
     heads = shapes(d, feed, "Metal1")
     contact = shapes(d, diode, "Cont")[0]
+    diode_well = extent(d, diode, "NWell")
     for half_name, sign in (("p", -1), ("n", +1)):
         def mirror(x):
             return x if sign < 0 else width - x
@@ -314,6 +315,7 @@ def draw(d):
         d.box(top, "Metal5", x1, landing, x2, landing + HUB)
 
         # feeds, bias lines and diodes
+        diode_wells = []
         for gate, net in (("gn", "bias_n"), ("gp", "bias_p")):
             hub = hubs[gate]
             _, origin = place(feed, side[f"{gate}_feed"][0], (hub[1] + hub[3]) / 2 - heads[-1].center().y)
@@ -321,12 +323,20 @@ def draw(d):
             x1, x2 = sorted((upper_head.left if sign < 0 else upper_head.right, hub_middle))
             d.box(top, "Metal1", x1, upper_head.bottom, x2, upper_head.top)
             spot = mirror(sum(side["sp"]) / 2)
-            d.place(top, diode, grid(spot - contact.center().x), grid(upper_head.center().y - contact.center().y))
+            origin = db.DVector(grid(spot - contact.center().x), grid(upper_head.center().y - contact.center().y))
+            d.place(top, diode, origin.x, origin.y)
+            diode_wells.append(diode_well.moved(origin))
 
             x1, x2 = across(*side[net])
             d.box(top, "Metal1", min(lower_head.left, x1), lower_head.bottom, max(lower_head.right, x2), lower_head.top)
             d.cuts(top, "Via1", x1, lower_head.bottom, x2, lower_head.top)
             d.box(top, "Metal2", x1, lower_head.bottom, x2, buses[net][1])
+
+        # The diodes sit in the rows' n-well, widened over the side column up to the n-tap, because
+        # LU.a wants the n-tap on vdd within 20 um of their p+ inside the well.
+        outside = min(box.left for box in diode_wells) if sign < 0 else max(box.right for box in diode_wells)
+        x1, x2 = sorted((outside, nwell[0] if sign < 0 else nwell[2]))
+        d.box(top, "NWell", x1, min(box.bottom for box in diode_wells), x2, nwell[3])
 
         # gate capacitor plates
         for gate in ("gn", "gp"):

@@ -38,7 +38,7 @@ xcft bias_tail vss cap_cmim w=15u l=15u
 * inverter's threshold. Both transconductors then come up within one feed time constant.
 xrrep bias_n replica vss rppd w=0.5u l=38u b=0 $ 20 kohm, with xcrep the 22 ns of a gate feed
 xcrep replica vss cap_cmim w=27u l=27u $ 1.1 pF
-xdrep vss replica dantenna w=0.48u l=0.48u $ the plate of xcrep on a gate, reverse biased
+xdrep replica vdd dpantenna w=0.48u l=0.48u $ the plate of xcrep on a gate, reverse biased
 xmsn kick replica vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ strong, trips well below bias_n
 xmsp kick vss vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 $ weak pull-up, a few uA
 xmhn hold kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -27,9 +27,11 @@ xcgp_p gp_p sp_p cap_cmim w=23u l=23u
 
 * each coupling plate puts about 200 times its gate area of metal on the gate, more than
 * the SG13G2 layout rules allow without a diode (Section 7.1). The smallest diode they accept
-* adds under 1 fF, and its junction stays reverse biased with the gate 0.3 to 0.7 V above vss
-xdn_p vss gn_p dantenna w=0.48u l=0.48u
-xdp_p vss gp_p dantenna w=0.48u l=0.48u
+* adds under 1 fF. It is a p+ diode in an n-well on vdd, reverse biased with the gate 0.5 to
+* 0.9 V below vdd. The n+ dantenna would serve as well, but its model (transit time 0.7 us)
+* stalls the start-up transient near 0 V.
+xdn_p gn_p vdd dpantenna w=0.48u l=0.48u
+xdp_p gp_p vdd dpantenna w=0.48u l=0.48u
 
 * negative half
 
@@ -43,7 +45,7 @@ xmp_na x_n gp_n sp_n vdd sg13_lv_pmos w=36u l=0.2u ng=18
 xmp_nb x_n gp_n sp_n vdd sg13_lv_pmos w=36u l=0.2u ng=18
 xcgn_n gn_n sn_n cap_cmim w=23u l=23u
 xcgp_n gp_n sp_n cap_cmim w=23u l=23u
-xdn_n vss gn_n dantenna w=0.48u l=0.48u
-xdp_n vss gp_n dantenna w=0.48u l=0.48u
+xdn_n gn_n vdd dpantenna w=0.48u l=0.48u
+xdp_n gp_n vdd dpantenna w=0.48u l=0.48u
 
 .ends cosira_gm

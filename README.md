@@ -22,14 +22,15 @@ signal currents add.
 
 | Block | File | Contents | Layout |
 |---|---|---|---|
-| cosira_gm | spice/cosira_gm.spice | per half: Mn 60/0.2, Mp 74/0.2, cap_cmim couplings, gate capacitors, rppd gate feeds | layout/gm.py, halves mirrored |
+| cosira_gm | spice/cosira_gm.spice | per half: Mn two 30/0.2, Mp two 36/0.2, cap_cmim couplings, gate capacitors, rppd gate feeds, dpantenna gate diodes | layout/gm.py, rows A B B A with dummies |
 | cosira_quad | spice/cosira_quad.spice | four NMOS switches 40/0.3 | layout/quad.py, common centroid with dummies |
-| cosira_load | spice/cosira_load.spice | PMOS current sources 300/2, rsil sense resistors bridged by cap_cmim | schematic |
-| cosira_cmfb | spice/cosira_cmfb.spice | degenerated NMOS pair with PMOS mirror load, two tails | layout/cmfb.py, interdigitated with dummies |
-| cosira_bias | spice/cosira_bias.spice | references for both transconductor gates and the CMFB tail | schematic |
-| cosira_lobuf | spice/cosira_lobuf.spice | two self-biased inverter chains with a weak latch between them | schematic |
+| cosira_load | spice/cosira_load.spice | PMOS current sources 300/2, rsil sense resistors bridged by cap_cmim | layout/load.py, interdigitated with dummies |
+| cosira_cmfb | spice/cosira_cmfb.spice | degenerated NMOS pair with PMOS mirror load, two 40 uA tails | layout/cmfb.py, interdigitated with dummies |
+| cosira_bias | spice/cosira_bias.spice | references for both transconductor gates and the CMFB tail, start-up kick and hold | layout/bias.py, mirrors side by side with dummies |
+| cosira_lobuf | spice/cosira_lobuf.spice | two self-biased inverter chains with a weak latch between them | layout/lobuf.py, chains mirrored |
+| cosira_core | spice/cosira_core.spice | the six blocks and the connections between them | layout/core.py, straps of equal length by coordinates |
 | cosira_coil | spice/cosira_coil.spice | lumped coil with a Q of 10 at 900 MHz | never drawn |
-| cosira | spice/cosira.spice | top level: the blocks, the six coils and the estimated wires between blocks | |
+| cosira | spice/cosira.spice | top level: the core and the six coils | |
 
 ## Results
 
@@ -82,10 +83,10 @@ it, so these two commands take a fresh clone to results.
 | make sim | conversion gain and LO feedthrough (mixer), the noise estimate (noise) and the input match (match) at one corner, supply and temperature overridden where given |
 | make mc SEED=7 | the mismatch bench at slow, 16 samples drawn from the seed (SAMPLES=100 for the record in doc/mismatch.rst) |
 | make budget | the error budget by block (doc/budget.rst) |
-| make layout | draws cosira_gm, cosira_quad and cosira_cmfb into build/gds |
-| make netlists | Magic's extraction of the three cells, and the folded netlists that the mixer benches simulate |
-| make extract | DRC, LVS and the block row of each drawn cell, then mixer, noise and match at CORNER on the extracted core |
-| make blocks CORNER=... | the block benches |
+| make layout | draws the six blocks and cosira_core into build/gds |
+| make netlists | Magic's extraction of every drawn cell, folded: the core's for the mixer benches, the blocks' for the model's block runs |
+| make extract | DRC, LVS and the row of each drawn cell and of the core, then mixer, noise and match at CORNER on the extracted core |
+| make blocks CORNER=... | the block benches (benches/blocks/cosira_blocks.toml) on the blocks' own extractions |
 | make model | compiles the Verilog-A model (model/cosira.va) with OpenVAF into build/model |
 | make twotone | transistor two-tones at typical and slow against the model's (doc/twotone.rst); too long for CI |
 | make crossings | mixer and noise at the three crossings of doc/corners.rst |
@@ -109,9 +110,12 @@ renamed to its nominal one. The static benches first find an operating point wit
 the LO buffer pushed into each of its two states. Every deck starts its operating
 point from nodesets near the running point, so Newton converges without gmin
 stepping. Each bench `.include`s the top level (spice/cosira.spice);
-signoff/cosira.toml lists the leaf blocks and gives the drawn ones their layout and
-folded extraction. rules measures LU.b and the wide-metal spacing rules on the
-drawn GDS. model fits the Verilog-A model to block runs at each corner, compares
+signoff/cosira.toml lists the drawn core and the coil, and gives the core its
+layout and folded extraction, so every row runs on one extraction of the whole
+core. The extraction is flat, so the benches find each device's block by matching
+its nets to the blocks' schematics (cosira_meas.netlist.block_map). rules measures
+LU.b and the wide-metal spacing rules, and antenna runs the kit's antenna deck,
+which signoff does not run, on the GDS of every drawn cell. model fits the Verilog-A model to block runs at each corner, compares
 its conversion gain with one transistor mixer run and runs its two-tone for the
 IIP3 row (doc/model.rst). The measurement code is the package in
 python/cosira_meas, with its tests in tests/.
@@ -121,13 +125,14 @@ the project.
 
 | Fault | Where | Caught by |
 |---|---|---|
-| cmfb_swap | CMFB sense and reference inputs swapped in spice/cosira.spice | cmfb_phase_margin, which goes negative |
+| cmfb_swap | CMFB sense and reference inputs swapped where the core places the amplifier, in spice/cosira_core.spice and layout/core.py together | cmfb_phase_margin, which goes negative, and startup, whose common mode never settles near vcm_ref |
 | quad_drains | drains of m1 and m2 crossed in layout/quad.py | lvs of cosira_quad |
-| bias_slip | four fingers in place of three in the PMOS reference mirror of spice/cosira_bias.spice, which starves the quad | iip3, through the model's quad-current limit |
+| bias_slip | four fingers in place of three in the PMOS reference mirror, in spice/cosira_bias.spice and layout/bias.py together, which starves the quad | quad_current on the transistors, and iip3 through the model's quad-current limit |
 
-The block configurations signoff/cosira_gm.toml, signoff/cosira_quad.toml and
-signoff/cosira_cmfb.toml run DRC, LVS and one operating-point bench of the block
-alone (benches/blocks/gm_op.sp, quad_op.sp, cmfb_op.sp) on Magic's netlist.
+Each drawn cell has a configuration of kind analog (signoff/cosira_gm.toml,
+cosira_quad, cosira_lobuf, cosira_load, cosira_cmfb, cosira_bias and
+cosira_core) that runs DRC, LVS and one row of the cell alone on Magic's netlist
+(benches/blocks/*_op.sp and lobuf_swing.sp).
 
 The noise figure is an estimate from .noise with the LO held in each static
 state, because ngspice has no periodic noise analysis and its devices are silent
