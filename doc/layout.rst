@@ -1,14 +1,15 @@
 Layout of the core
 ==================
 
-The transconductor (cosira_gm), the switching quad (cosira_quad) and the CMFB
-amplifier (cosira_cmfb) are drawn from the kit's PCells by one klayout.db script,
-``$PYTHON_EXE layout/draw.py build/gds`` (``make layout``). It places static
-copies of the nmos, pmos, cmim, rppd, ptap1 and ntap1 PCells and draws every
-strap, bus and via by coordinates computed in ``layout/gm.py``, ``layout/quad.py``
-and ``layout/cmfb.py``, with the few shared steps in ``layout/kit.py``. The GDS
-goes to ``build/gds`` and is never committed. The load, bias, LO buffer and coils
-stay schematic.
+The whole mixer core (cosira_core) is drawn from the kit's PCells by one
+klayout.db script, ``$PYTHON_EXE layout/draw.py build/gds`` (``make layout``). Each
+block has its own module (``layout/gm.py``, ``quad.py``, ``lobuf.py``, ``load.py``,
+``cmfb.py``, ``bias.py``), and ``layout/core.py`` places the six cells and draws the
+straps between them by coordinates taken from the placed cells' port labels, with
+no router. Positions inside each cell come from the PCells' own shapes
+(``Drawing.mos`` in ``layout/kit.py``), and every gate strap is drawn by one
+function. The GDS goes to ``build/gds`` and is never committed. The coils stay
+outside the core.
 
 Cells
 -----
@@ -19,108 +20,163 @@ Cells
    * - Cell
      - Size
      - Placement
-     - Port metal
-   * - cosira_quad
-     - 26 x 18 um
-     - Each 40/0.3 switch is two 20/0.3 units of four 5 um fingers, in two rows
-       of four with a dummy unit at each row end. The top row holds m1 m2 m3 m4
-       and the bottom row m2 m1 m4 m3, so the drains read ABBA over BAAB
-       (if_p if_n if_n if_p) and each half's pair forms a cross-coupled 2 x 2
-       with one centroid. ptap1 strips run above, between and below the rows.
-     - x, if and lo on Metal3 columns placed symmetrically about the centre,
-       vss on Metal1
-   * - cosira_cmfb
-     - 55 x 26 um
-     - The input pair as four 12/2 units each, interleaved ABBA ABBA between two
-       dummies. The two tails as one 10-finger row whose drains read tail_p
-       tail_n tail_n tail_p, with a dummy finger at each end. The rppd lies
-       between the tails and the pair, the PMOS mirror sits in one NWell with
-       its ntap1, and two ptap1 strips tie the substrate.
-     - ctrl on Metal3, cm, vref, bias_tail and vdd on Metal2, vss on Metal1
    * - cosira_gm
-     - 171 x 102 um
-     - Both halves are one cell placed twice, mirrored about the vertical axis.
-       Each half holds its 49 um couplings at the outer edge, the rppd gate feeds
-       beside the gate stacks, the NMOS (40 fingers) and PMOS (37 fingers) rows
-       one above the other around the x bus, and the 23 um gate capacitors
-       outside them. The source buses (sn, sp) are 3.5 um wide on Metal2 to
-       Metal5. A ptap1 strip and an ntap1 strip inside a drawn NWell are shared
-       by both halves.
-     - in_p and in_n on TopMetal1, x, sn, sp and the bias buses on Metal2 or
-       Metal3, vdd and vss on Metal1
+     - 185.1 x 101.6 um
+     - Each half's Mn is two 30/0.2 devices and its Mp two 36/0.2 devices. Both
+       rows read A B B A (p half, n half, n half, p half) with a tied-off dummy
+       at each end, so the halves share one centroid. A ptap1 strip runs between
+       the NMOS and PMOS rows. The couplings sit at the outer edges, the gate
+       capacitors below the rows, and a dpantenna protects each gate net.
+   * - cosira_quad
+     - 26.2 x 18.1 um
+     - Each 40/0.3 switch is two 20/0.3 units in two rows of four with a dummy
+       unit at each row end, drains ABBA over BAAB.
+   * - cosira_lobuf
+     - 42.2 x 39.2 um
+     - The p chain is one subcell, placed again mirrored about the horizontal
+       centre line for the n chain, with the latch across the middle and the
+       couplings at the outer (left) edge.
+   * - cosira_load
+     - 56.1 x 113.8 um
+     - The two 300/2 loads as six rows of 5 um fingers in one NWell, if_p and
+       if_n alternating with a dummy at each row end. The rsil sense resistors
+       are two matched serpentines side by side.
+   * - cosira_cmfb
+     - 54.7 x 27.6 um
+     - The pair interleaved ABBA ABBA between dummies, the tails interdigitated,
+       the mirror a four-finger A B B A row.
+   * - cosira_bias
+     - 63.4 x 83.1 um
+     - The iref mirrors (xmref, xmpsink, xmtsink) on one row with dummies, the
+       PMOS diodes and mirrors side by side in one NWell, the start-up hold and
+       kick beside them.
+   * - cosira_core
+     - 188.2 x 239.5 um
+     - cosira_gm at the bottom, the quad above its centre line, the LO buffer to
+       its left, the load above the quad, the bias cell to the right of the load
+       and the CMFB amplifier above the bias. vdd and vss run on TopMetal2.
 
+The core is 3.1 um wider than cosira_gm, because the bias cell is 63.4 um wide.
+
+.. image:: cosira_core.png
 .. image:: cosira_gm.png
 .. image:: cosira_quad.png
+.. image:: cosira_lobuf.png
+.. image:: cosira_load.png
 .. image:: cosira_cmfb.png
+.. image:: cosira_bias.png
 
 The pictures are made by ``$PYTHON_EXE layout/pictures.py build/gds doc`` from
-the GDS of the same commit, with the kit's layer properties.
+the GDS of commit 97e6549, with the kit's layer properties.
+
+Symmetric nets
+--------------
+
+The straps of each pair are drawn to equal length (x 5.8 um, lo 47.0 um, if 5.5 um
+from the quad to the load). The wiring capacitance of each net, the sum of the
+wiring capacitors on it in Magic's extraction of cosira_core (``signoff extract
+signoff/cosira_core.toml cosira_core`` in the CI clone of commit 97e6549):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - _p (fF)
+     - _n (fF)
+     - Difference
+   * - x
+     - 46.3
+     - 41.5
+     - +11.6 %
+   * - lo
+     - 34.3
+     - 35.3
+     - -2.8 %
+   * - if
+     - 85.5
+     - 85.2
+     - +0.3 %
+   * - in
+     - 32.4
+     - 33.0
+     - -1.8 %
+
+Most of the x difference lies inside cosira_gm, whose own extraction gives
+x_p 30.8 fF against x_n 26.1 fF. In A B B A the p half's two devices sit at
+opposite ends of each row, so the x_p bus is longer. It is written down here,
+not mended.
 
 Checks
 ------
 
-Each drawn cell has a configuration of kind analog (``signoff/cosira_gm.toml``,
-``signoff/cosira_quad.toml``, ``signoff/cosira_cmfb.toml``) that runs the kit's
-KLayout DRC deck, Magic's extraction matched by netgen (LVS), and one
-operating-point row on the cell alone at the four locked corners on its
-extracted netlist.
+Each drawn cell and the core has a configuration of kind analog
+(``signoff/cosira_gm.toml`` and its six siblings) that runs the kit's KLayout DRC
+deck, Magic's extraction matched by netgen (LVS; the core against the leaf
+schematics, flat), and one row on the cell alone at the four locked corners on
+its extracted netlist. The figures below are from ``signoff run
+signoff/CELL.toml -j 2`` on each cell's sources as committed in 97e6549, each
+ending in SIGNOFF PASS with zero DRC errors and an LVS match.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Row
-     - Bound
-     - Reason for the bound
-   * - cosira_quad
-     - switch_drop, the drop of a switch that is on and carries 0.6 mA
-     - at most 100 mV
-     - the headroom budget of the architecture gives the switch 0.1 V
-   * - cosira_cmfb
-     - static_error, the common-mode input error at which the amplifier drives
-       the 300/2 loads to 0.6 mA
-     - at most 10 mV
-     - the mismatch budget gives the amplifier 10 mV of static error
-   * - cosira_gm
-     - quad_current, In less Ip per half with node x held
-     - at least 0.42 mA
-     - three times the two-tone peak signal current of 0.14 mA
-
-The run ``bash .ci/run`` on a fresh clone of commit 38ae94b gave zero DRC
-violations and an LVS match on each cell, and these rows on Magic's netlists.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
+     - Row and bound
      - typical
      - slow
      - slow_hot
      - fast
-   * - switch_drop (mV)
+   * - cosira_gm
+     - quad_current, In less Ip per half with node x held, at least 0.42 mA
+     - 0.679
+     - 0.612
+     - 0.633
+     - 0.721
+   * - cosira_quad
+     - switch_drop of a switch on at 0.6 mA, at most 100 mV
      - 58.6
      - 97.9
      - 97.9
      - 36.1
-   * - static_error (mV)
-     - 0.21
-     - 0.41
-     - 0.35
-     - 0.50
-   * - quad_current (mA)
-     - 0.645
-     - 0.579
-     - 0.599
-     - 0.687
+   * - cosira_lobuf
+     - lo_swing into the quad gates, share of the supply, at least 90 %
+     - 104.9
+     - 107.6
+     - 106.0
+     - 104.1
+   * - cosira_load
+     - if_impedance, the load's own differential impedance at 100 MHz, at
+       least 4.4 kohm (it may cost the IF at most 1 dB)
+     - 5.38
+     - 5.08
+     - 5.07
+     - 5.65
+   * - cosira_cmfb
+     - static_error at which the loads carry 0.6 mA, at most 10 mV
+     - 0.021
+     - 0.565
+     - 0.735
+     - 0.328
+   * - cosira_bias
+     - startup_current left in the kick and the hold at the operating point,
+       at most 0.05 uA
+     - 1.7e-4
+     - 9.4e-7
+     - 3.5e-4
+     - 1.4e-4
+   * - cosira_core
+     - output_cm at the core's operating point with the LO held, at most 40 mV
+     - 1.37
+     - 2.87
+     - 4.96
+     - 0.31
 
 The switch drop at slow is close to its bound, because the output common mode of
-0.54 V leaves the switch a gate drive of only 0.64 V there. Areas are 17394 um2
-(cosira_gm), 471 um2 (cosira_quad) and 1413 um2 (cosira_cmfb), and pex finds
-about 350 fF, 52 fF and 101 fF of wiring capacitance in them.
+0.54 V leaves the switch a gate drive of only 0.64 V there.
 
 The specification's own measure of LU.b and of the wide-metal spacing rules is
 ``benches/rules.py`` (package code in ``python/cosira_meas/rules.py``), run as the
-bench rules of ``signoff/cosira.toml`` on the three GDS files. It counts every
+bench rules of ``signoff/cosira.toml`` on the GDS of every drawn cell and the core. It counts every
 merged N+ area outside an NWell with any part further than 20 um from a substrate
 tie, and every space below 0.22 um beside Metal1 wider than 0.3 um, below 0.24 um
 beside Metal2 to Metal5 wider than 0.39 um (both over a run above 1 um), below
@@ -128,7 +184,13 @@ beside Metal2 to Metal5 wider than 0.39 um (both over a run above 1 um), below
 5 um over a run above 50 um. Note that it also compares two wide lines with each
 other and asks that every part of an N+ area be in reach of a tie. Test geometry
 drawn outside the project showed that the kit's deck checks neither, so the two
-can disagree on other layouts. On the three cells both find no violation.
+can disagree on other layouts. On every drawn cell and the core both find no violation.
+
+signoff runs no antenna rules. ``benches/antenna.py``, the bench antenna of
+``signoff/cosira.toml``, runs the kit's own antenna deck (``run_drc.py
+--antenna_only``) on every drawn cell and the core and counts the items of each
+report. Before the gate diodes, cosira_gm alone gave 194 items (Ant.b on Metal5,
+TopMetal1 and TopMetal2).
 
 Extraction
 ----------
@@ -136,8 +198,11 @@ Extraction
 ``make netlists`` runs ``signoff extract`` on each cell's analog configuration,
 which writes Magic's netlist (capacitance only) to ``build/extracted``, and then
 ``python3 -m cosira_meas.fingers`` folds the fingers of each device into one
-instance in ``build/folded``. The folded netlists are the ``extracted`` views of
-the drawn cells in ``signoff/cosira.toml``, so every mixer bench simulates them.
+instance in ``build/folded``. The folded netlist of cosira_core is its
+``extracted`` view in ``signoff/cosira.toml``, so every bench of the
+specification's rows simulates the one extraction of the whole core. It is flat,
+and names each block's own nets ``<instance>_<net>`` (``xlobuf_latch_p``). The
+blocks' own folded netlists serve the model's block runs.
 The folding adds the widths and junction areas of fingers that share all four
 nets, model and length, keeps every wiring capacitor, and keeps each finger's
 drain and source areas on the net they belong to. The analog configurations of
