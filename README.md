@@ -35,29 +35,30 @@ signal currents add.
 ## Results
 
 <!-- results: written by doc/results_table.py -->
-From the run `bash .ci/run` (make check: the core drawn and extracted, the model compiled, pytest, then `signoff run` on each configuration in signoff/) on a fresh clone of commit 1207446, at the corners typical, slow, slow_hot and fast of signoff/corners.limits.toml, with 16 mismatch samples at slow; verdict SIGNOFF PASS on all four configurations, both planted faults of signoff/cosira.toml caught, 943 s wall time on eight cores. 'From' names what each figure was measured on. On the extracted core, the drawn cells (cosira_gm, cosira_quad, cosira_cmfb) are simulated from Magic's extraction with each device's fingers folded, and the load, bias, LO buffer and coils from their schematics with estimated wire loads; signoff's status calls such a mixed netlist the schematic. The noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.
+From the run `bash .ci/run` (make check) on a fresh clone of commit 97e6549, at the corners typical, slow, slow_hot and fast of signoff/corners.limits.toml, with 16 mismatch samples at slow; its spec check of signoff/cosira.toml passed all 18 items in 1360 s. 'From' names what each figure was measured on. The extracted core is Magic's extraction of the whole drawn core (cosira_core, its six blocks and the straps between them) with each device's fingers folded, and the coils are the lumped models outside it; signoff's status calls a netlist with any schematic in it (here the coils) the schematic. The noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, differential IF over available RF voltage | at least 12 | 15.409 | dB | slow_hot | 15.409 | 17.45 | met on the schematic | extracted core |
-| DSB noise figure, estimate from .noise | at most 12 | 5.0628 | dB | slow_hot | 3.7599 | 5.0628 | met on the schematic | extracted core |
-| Output common mode from reference, LO running, every mismatch sample | at most 40 | 5.7247 | mV | slow sample 12 | 0.17201 | 5.7247 | met on the schematic | extracted core |
-| Conversion gain shift from the mismatch-free value, every mismatch sample | at most 1 | 0.3273 | dB | slow sample 13 | 0.0092341 | 0.3273 | met on the schematic | extracted core |
-| LO at the IF output, differential, worst mismatch sample | at most -30 | -45.755 | dBm | slow sample 9 | -83.967 | -45.755 | met on the schematic | extracted core |
-| IIP3, two-tone at 899.5 and 900.5 MHz, model | at least -15 | -9.4218 | dBm | slow | -9.4218 | -6.8058 | met on the schematic | model |
-| Power from the supply, LO buffer included | at most 9 | 5.9196 | mW | typical | 5.9196 | 5.9196 | met on the schematic | extracted core |
-| Differential S11 at 900 MHz | at most -10 | -11.702 | dB | slow_hot | -20.049 | -11.702 | met on the schematic (stretch) | extracted core |
-| DSB noise figure estimate at typical | at most 9 | 4.2935 | dB | typical | 4.2935 | 4.2935 | met on the schematic (stretch) | extracted core |
-| Conversion gain at the typical corner alone | at least 12 | 16.429 | dB | typical | 16.429 | 16.429 | met on the schematic | extracted core |
-| Common-mode feedback loop phase margin | at least 45 | 56.915 | deg | slow | 56.915 | 71.038 | met on the schematic | extracted core |
-| From supply ramp to LO buffer swinging and output common mode settled | at most 500 | 431 | ns | slow | 313 | 431 | met on the schematic | extracted core |
-| Model against transistors, conversion gain | at most 0.5 | 0.40876 | dB | fast | 0.01661 | 0.40876 | met on the schematic | model |
-| Quad current per half over the two-tone peak signal current | at least 3 | 3.2767 |  | fast | 3.2767 | 4.9465 | met on the schematic | extracted core |
-| LO swing at the quad gates, share of the supply | at least 90 | 105 | % | fast | 105 | 108.62 | met on the schematic | extracted core |
-| Saturation margin of transconductors and loads, minimum over the transient, mismatch-free | at least 0 | 158.76 | mV | slow_hot | 158.76 | 377.66 | met on the schematic | extracted core |
-| Saturation margin of transconductors and loads, minimum over the transient, every mismatch sample | at least 0 | 183.88 | mV | slow sample 3 | 183.88 | 209.7 | met on the schematic | extracted core |
+| Conversion gain, differential IF over available RF voltage | at least 12 | 15.509 | dB | slow_hot | 15.509 | 17.485 | met on the schematic | extracted core |
+| DSB noise figure, estimate from .noise | at most 12 | 5.2333 | dB | slow_hot | 3.8752 | 5.2333 | met on the schematic | extracted core |
+| Output common mode from reference, LO running, every mismatch sample | at most 40 | 6.4802 | mV | slow sample 3 | 0.43981 | 6.4802 | met on the schematic | extracted core |
+| Conversion gain shift from the mismatch-free value, every mismatch sample | at most 1 | 0.74334 | dB | slow sample 1 | 0.031652 | 0.74334 | met on the schematic | extracted core |
+| LO at the IF output, differential, worst mismatch sample | at most -30 | -42.509 | dBm | slow sample 13 | -74.021 | -42.509 | met on the schematic | extracted core |
+| IIP3, two-tone at 899.5 and 900.5 MHz, model | at least -15 | -8.8855 | dBm | slow | -8.8855 | -6.4177 | met on the schematic | model |
+| Power from the supply, LO buffer included | at most 9 | 5.9117 | mW | typical | 5.9117 | 5.9117 | met on the schematic | extracted core |
+| Differential S11 at 900 MHz | at most -10 | -11.015 | dB | slow_hot | -20.79 | -11.015 | met on the schematic (stretch) | extracted core |
+| DSB noise figure estimate at typical | at most 9 | 4.4364 | dB | typical | 4.4364 | 4.4364 | met on the schematic (stretch) | extracted core |
+| Conversion gain at the typical corner alone | at least 12 | 16.604 | dB | typical | 16.604 | 16.604 | met on the schematic | extracted core |
+| Common-mode feedback loop phase margin | at least 45 | 53.017 | deg | slow | 53.017 | 67.901 | met on the schematic | extracted core |
+| From supply ramp to LO buffer swinging and output common mode settled | at most 500 | 274 | ns | slow | 154 | 274 | met on the schematic | extracted core |
+| Model against transistors, conversion gain | at most 0.5 | 0.3863 | dB | fast | 0.011815 | 0.3863 | met on the schematic | model |
+| Quad current per half over the two-tone peak signal current | at least 3 | 3.505 |  | fast | 3.505 | 5.2339 | met on the schematic | extracted core |
+| LO swing at the quad gates, share of the supply | at least 90 | 104.24 | % | fast | 104.24 | 107.89 | met on the schematic | extracted core |
+| Saturation margin of transconductors and loads, minimum over the transient, mismatch-free | at least 0 | 151.87 | mV | slow_hot | 151.87 | 371.48 | met on the schematic | extracted core |
+| Saturation margin of transconductors and loads, minimum over the transient, every mismatch sample | at least 0 | 152.9 | mV | slow sample 1 | 152.9 | 203.67 | met on the schematic | extracted core |
 | N+ areas outside NWell with a part further than 20 um from a substrate tie (LU.b), drawn cells | at most 0 | 0 |  | typical | 0 | 0 | met | drawn GDS |
 | Spaces below the wide-line rules of Metal1 to Metal5 and TopMetal2, drawn cells | at most 0 | 0 |  | typical | 0 | 0 | met | drawn GDS |
+| Antenna rule violations of the kit's deck (Ant.a to Ant.i), every drawn cell | at most 0 | 0 |  | typical | 0 | 0 | met | drawn GDS |
 <!-- end of results -->
 
 The IIP3 row is judged on the Verilog-A model, as the specification asks. The
@@ -65,7 +66,10 @@ transistor two-tones of make twotone (doc/twotone.rst) gave -5.6 dBm at typical
 and -10.2 dBm at slow at -40 dBm a tone, also above -15 dBm. The model reads
 2.2 dB under them at typical and 1.05 dB over them at slow, so the agreement
 within 1 dB that the plan asks for is not met; it stands in signoff/pending.
-The datasheet (doc/datasheet.md) is generated from the same CI run.
+Those two-tones ran on the three drawn cells of commit da5a025 and were not
+rerun on the whole drawn core. The datasheet (doc/datasheet.md) is still
+generated from the CI run of commit 1207446 and was not remade for the whole
+core.
 
 ## Use
 
