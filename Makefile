@@ -5,6 +5,7 @@ VDD ?=
 TEMP ?=
 SEED ?= 0
 SAMPLES ?= 16
+COUPLING := 0.1f
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 BLOCK_BENCHES := gm_block lobuf_block load_block cmfb_block
 PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
@@ -26,12 +27,13 @@ packages:
 layout:
 	$(KLAYOUT_PYTHON) layout/draw.py build/gds
 
-# magic's extraction of every drawn cell, with each device's fingers folded: the core's for the
-# mixer benches, the blocks' for the model's block runs
+# magic's extraction of every drawn cell, with each device's fingers folded, each serpentine a
+# t section, floating bodies eliminated and couplings under COUPLING moved to vss: the core's for
+# the mixer benches, the blocks' for the model's block runs
 netlists: packages layout
 	for cell in $(DRAWN); do \
 	    signoff extract signoff/$$cell.toml $$cell && \
-	    python3 -m cosira_meas.fingers build/extracted/$$cell.spice build/folded/$$cell.spice || exit 1; \
+	    python3 -m cosira_meas.parasitics build/extracted/$$cell.spice build/folded/$$cell.spice $(COUPLING) || exit 1; \
 	done
 
 # drc, lvs and the block rows of the drawn cells, then the main benches on the core's extraction
