@@ -39,7 +39,7 @@ iz_high if_n if_p dc 0 sin(0 {iz_pk} {fz_high})
 
 .control
 save v(vdd) v(if_p) v(if_n) v(vcm_ref) v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.lo_p) v(xdut.xcore.lo_n) i(vdd)
-tran 5p 300n 180n 5p
+tran 5p 160n 90n 5p
 set wr_singlescale
 set wr_vecnames
 wrdata mixer.dat v(vdd) v(if_p) v(if_n) v(vcm_ref) v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.lo_p) v(xdut.xcore.lo_n) i(vdd)

@@ -197,13 +197,33 @@ Extraction
 
 ``make netlists`` runs ``signoff extract`` on each cell's analog configuration,
 which writes Magic's netlist (capacitance only) to ``build/extracted``, and then
-``python3 -m cosira_meas.fingers`` folds the fingers of each device into one
-instance in ``build/folded``. The folded netlist of cosira_core is its
-``extracted`` view in ``signoff/cosira.toml``, so every bench of the
-specification's rows simulates the one extraction of the whole core. It is flat,
-and names each block's own nets ``<instance>_<net>`` (``xlobuf_latch_p``). The
-blocks' own folded netlists serve the model's block runs.
-The folding adds the widths and junction areas of fingers that share all four
-nets, model and length, keeps every wiring capacitor, and keeps each finger's
-drain and source areas on the net they belong to. The analog configurations of
-the cells simulate Magic's netlist as written.
+``python3 -m cosira_meas.parasitics`` reduces it into ``build/folded``. The reduced
+netlist of cosira_core is its ``extracted`` view in ``signoff/cosira.toml``, so every
+bench of the specification's rows simulates the one extraction of the whole core. It
+is flat, and names each block's own nets ``<instance>_<net>`` (``xlobuf_latch_p``).
+The blocks' own reduced netlists serve the model's block runs. The analog
+configurations of the cells simulate Magic's netlist as written.
+
+The reduction takes four steps.
+
+- Fingers that share all four nets, model and length are folded into one device.
+  Their widths and junction areas add, and each finger's drain and source areas stay
+  on the net they belong to.
+- Each sense serpentine, which Magic writes as 30 rsil segments joined by Metal1, becomes
+  a T section of two devices of half its length. Every capacitor on a joint between
+  segments moves to the middle net, so the serpentine's own capacitance stays off if
+  and cm.
+- Each resistor body, which Magic writes as a net of its own that only capacitors and a
+  1e15 ohm tie reach, is eliminated exactly. Its capacitors to the other nets are
+  replaced by the series combinations between them.
+- Every coupling capacitor under 0.1 fF is moved to vss at both ends (to vdd in the load
+  cell, which has no vss), so each net keeps its load.
+
+The floating bodies were the cost. With them, the mixer transient (300 ns at typical)
+took 200 s of one core, and with them eliminated 67 s, where grounding the
+couplings under 1 fF or under 10 fF as well changed the time by less than the spread
+between runs. These times are from ``signoff sim signoff/cosira.toml mixer --corner
+typical --samples 0`` on commit 5588984's extraction with the reduction's steps
+applied by hand, several runs sharing the machine. The core's 959 capacitors become
+228, and no net of the pair table below moves by more than 0.06 %. The
+reduced netlist still matches the schematic in signoff's netgen run.

@@ -9,7 +9,7 @@ from . import tones, waveform
 from .netlist import SCALE
 
 PERIOD = 20e-9
-CYCLES = 5
+CYCLES = 3
 TONES = ("frf", "flo", "fz_low", "fz_high")
 POINTS = 20000
 IF_LOAD = 1e3
