@@ -88,14 +88,14 @@ it, so these two commands take a fresh clone to results.
 | make mc SEED=7 | the mismatch bench at slow, 16 samples drawn from the seed (SAMPLES=100 for the record in doc/mismatch.rst) |
 | make budget | the error budget by block (doc/budget.rst) |
 | make layout | draws the six blocks and cosira_core into build/gds |
-| make netlists | Magic's extraction of every drawn cell, folded: the core's for the mixer benches, the blocks' for the model's block runs |
+| make netlists | Magic's extraction of every drawn cell, reduced (fingers folded, serpentines as T sections, resistor bodies eliminated, couplings under 0.1 fF grounded): the core's for the mixer benches, the blocks' for the model's block runs |
 | make extract | DRC, LVS and the row of each drawn cell and of the core, then mixer, noise and match at CORNER on the extracted core |
 | make blocks CORNER=... | the block benches (benches/blocks/cosira_blocks.toml) on the blocks' own extractions |
 | make model | compiles the Verilog-A model (model/cosira.va) with OpenVAF into build/model |
 | make twotone | transistor two-tones at typical and slow against the model's (doc/twotone.rst); too long for CI |
 | make crossings | mixer and noise at the three crossings of doc/corners.rst |
 | make datasheet | doc/datasheet.md and its plots from the last `signoff run` of signoff/cosira.toml and the records in doc/records |
-| make check | what CI runs: the pytest cases, then `signoff run` on each configuration in signoff/, then signoff/pending |
+| make check | what CI runs: the pytest cases, then `signoff run` on each configuration in signoff/, then signoff/pending; .ci/run then prints the CPU minutes of the whole run |
 
 The project needs `signoff`, its sign-off command, together with ngspice, KLayout
 (with its Python module), Magic, netgen, OpenVAF and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed
@@ -105,7 +105,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list
 ## Benches
 
 Benches are under benches/. startup is a plain deck with a Python step after it.
-mixer, mixer_mc, noise, match and cmfb_loop are commands. mixer and mixer_mc run
+mixer, mixer_mc, noise, match, cmfb_loop and quad_op are commands. mixer and mixer_mc run
 the deck benches/mixer.sp with probes on every finger of the quad, the LO buffer,
 the transconductors and the loads, found by the nets on their drain and source,
 because the extracted cells rename their devices. mixer_mc runs it under the
@@ -115,11 +115,14 @@ the LO buffer pushed into each of its two states. Every deck starts its operatin
 point from nodesets near the running point, so Newton converges without gmin
 stepping. Each bench `.include`s the top level (spice/cosira.spice);
 signoff/cosira.toml lists the drawn core and the coil, and gives the core its
-layout and folded extraction, so every row runs on one extraction of the whole
+layout and reduced extraction (doc/layout.rst), so every row runs on one extraction of the whole
 core. The extraction is flat, so the benches find each device's block by matching
 its nets to the blocks' schematics (cosira_meas.netlist.block_map). rules measures
 LU.b and the wide-metal spacing rules, and antenna runs the kit's antenna deck,
-which signoff does not run, on the GDS of every drawn cell. model fits the Verilog-A model to block runs at each corner, compares
+which signoff does not run, on the GDS of every drawn cell. Both run once, at typical, because no corner
+changes the drawn geometry. quad_op reads the quad current of each half at the operating point with
+the LO held in each state, over twice the RF current into the quad from .ac at the mixer bench's tone
+and level. model fits the Verilog-A model to block runs at each corner, compares
 its conversion gain with one transistor mixer run and runs its two-tone for the
 IIP3 row (doc/model.rst). The measurement code is the package in
 python/cosira_meas, with its tests in tests/.
@@ -129,9 +132,9 @@ the project.
 
 | Fault | Where | Caught by |
 |---|---|---|
-| cmfb_swap | CMFB sense and reference inputs swapped where the core places the amplifier, in spice/cosira_core.spice and layout/core.py together | cmfb_phase_margin, which goes negative, and startup, whose common mode never settles near vcm_ref |
+| cmfb_swap | CMFB sense and reference inputs swapped where the core places the amplifier, in spice/cosira_core.spice and layout/core.py together | cmfb_phase_margin, which goes negative |
 | quad_drains | drains of m1 and m2 crossed in layout/quad.py | lvs of cosira_quad |
-| bias_slip | four fingers in place of three in the PMOS reference mirror, in spice/cosira_bias.spice and layout/bias.py together, which starves the quad | quad_current on the transistors, and iip3 through the model's quad-current limit |
+| bias_slip | four fingers in place of three in the PMOS reference mirror, in spice/cosira_bias.spice and layout/bias.py together, which starves the quad | quad_current_op on the transistors at the operating point, and iip3 through the model's quad-current limit |
 
 Each drawn cell has a configuration of kind analog (signoff/cosira_gm.toml,
 cosira_quad, cosira_lobuf, cosira_load, cosira_cmfb, cosira_bias and
