@@ -26,7 +26,8 @@ Cells
        rows read A B B A (p half, n half, n half, p half) with a tied-off dummy
        at each end, so the halves share one centroid. A ptap1 strip runs between
        the NMOS and PMOS rows. The couplings sit at the outer edges, the gate
-       capacitors below the rows, and a dpantenna protects each gate net.
+       capacitors below the rows, and a dpantenna protects each gate net. x_p's
+       two outer devices are joined by a metal5 bus over the x_n lane.
    * - cosira_quad
      - 26.2 x 18.1 um
      - Each 40/0.3 switch is two 20/0.3 units in two rows of four with a dummy
@@ -66,8 +67,9 @@ The core is 3.1 um wider than cosira_gm, because the bias cell is 63.4 um wide.
 .. image:: cosira_cmfb.png
 .. image:: cosira_bias.png
 
-The pictures are made by ``$PYTHON_EXE layout/pictures.py build/gds doc`` from
-the GDS of commit 97e6549, with the kit's layer properties.
+The pictures are made by ``$PYTHON_EXE layout/pictures.py build/gds doc`` with
+the kit's layer properties, from the GDS of commit 97e6549, and those of
+cosira_gm and cosira_core from the GDS of the commit that moved the x_p bus.
 
 Symmetric nets
 --------------
@@ -75,7 +77,8 @@ Symmetric nets
 The straps of each pair are drawn to equal length (x 5.8 um, lo 47.0 um, if 5.5 um
 from the quad to the load). The wiring capacitance of each net, the sum of the
 wiring capacitors on it in Magic's extraction of cosira_core (``signoff extract
-signoff/cosira_core.toml cosira_core`` in the CI clone of commit 97e6549):
+signoff/cosira_core.toml cosira_core`` after ``make netlists``), before and after
+the x_p bus was moved over the x_n lane:
 
 .. list-table::
    :header-rows: 1
@@ -84,11 +87,20 @@ signoff/cosira_core.toml cosira_core`` in the CI clone of commit 97e6549):
      - _p (fF)
      - _n (fF)
      - Difference
+     - _p after (fF)
+     - _n after (fF)
+     - Difference after
    * - x
      - 46.3
      - 41.5
      - +11.6 %
+     - 42.9
+     - 42.7
+     - +0.3 %
    * - lo
+     - 34.3
+     - 35.3
+     - -2.8 %
      - 34.3
      - 35.3
      - -2.8 %
@@ -96,15 +108,28 @@ signoff/cosira_core.toml cosira_core`` in the CI clone of commit 97e6549):
      - 85.5
      - 85.2
      - +0.3 %
+     - 85.5
+     - 85.2
+     - +0.3 %
    * - in
      - 32.4
      - 33.0
      - -1.8 %
+     - 32.4
+     - 33.0
+     - -1.8 %
 
-Most of the x difference lies inside cosira_gm, whose own extraction gives
-x_p 30.8 fF against x_n 26.1 fF. In A B B A the p half's two devices sit at
-opposite ends of each row, so the x_p bus is longer. It is written down here,
-not mended.
+In A B B A the p half's two devices sit at opposite ends of each row, so x_p
+needs a bus across the n half that x_n does not. That bus used to run above the
+well tie, reached by a metal2 riser through each a|b gap, and loaded x_p alone
+with vdd, vss and sp_n: cosira_gm's own extraction gave x_p 30.8 fF against x_n
+26.1 fF. The bus is now metal5 over the x_n lane, where most of its load is
+coupling to x_n, which counts on both sides. x_p rises from it on metal5 and x_n
+on metal2, because metal5 couples less to the rows, and the x_n lane reaches 1 um
+further down over the middle tie, which balances the bus's fringe to the
+substrate. cosira_gm's own extraction now gives x_p 27.5 fF against x_n 27.4 fF,
+and the core's x total fell from 87.8 fF to 85.6 fF. x_p and x_n couple to each
+other by 1.9 fF in the core, against 1.2 fF before.
 
 Checks
 ------

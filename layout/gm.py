@@ -27,7 +27,12 @@ RISER = 0.8
 RISER_OFFSET = 2.0
 SOURCE_OFFSET = (SPACE + SOURCE_LANE) / 2
 
-# slot gaps wide enough for the risers
+# x_p bus, 0.6 um for one outer device's share of the quad current; the x_n lane reaches down over
+# the middle tie, because its extra load to vss balances the bus's fringe to the substrate
+X_BUS = 0.6
+X_N_LANE = 2.0
+
+# slot gaps wide enough for the x_p joints
 DUMMY_GAP = 0.6
 GAP = 1.6
 CENTRE_GAP = 5.4
@@ -152,15 +157,14 @@ def draw(d):
     slots += [(name, centre + (offsets[name] if index >= 2 else -offsets[name])) for index, name in enumerate(ROW)]
     slots += [("dummy", centre + offsets["dummy"])]
     slot = {index: (x - unit / 2, x + unit / 2) for index, (_, x) in enumerate(slots)}
-    gap_risers = (slot[1][1] + GAP / 2, slot[4][0] - GAP / 2)
+    joints = (slot[1][1] + GAP / 2, slot[4][0] - GAP / 2)
 
     # levels from the top edge down
     buses = {"bias_p": (height - PAD - SPACE - LINE, height - PAD - SPACE)}
     buses["bias_n"] = (buses["bias_p"][0] - SPACE - LINE, buses["bias_p"][0] - SPACE)
-    x_n_via = (buses["bias_n"][0] - SPACE - RISER, buses["bias_n"][0] - SPACE)
-    x_p_bus = (x_n_via[0] - SPACE - RISER, x_n_via[0] - SPACE)
+    x_via = (buses["bias_n"][0] - SPACE - RISER, buses["bias_n"][0] - SPACE)
     ntap = d.device("ntap1", w=f"{2 * half:.2f}u", l="1u")
-    ntap_y = x_p_bus[0] - SPACE - extent(d, ntap, "Activ").height()
+    ntap_y = x_via[0] - SPACE - extent(d, ntap, "Activ").height()
     pmos_height = extent(d, pmos, "Activ").height()
     nmos_height = extent(d, nmos, "Activ").height()
     reach = LANE_START + sum(w for _, w in PMOS_LANES) + SPACE * (len(PMOS_LANES) - 1)
@@ -169,6 +173,7 @@ def draw(d):
     p_lanes = lanes(pmos_y + pmos_height, +1, PMOS_LANES)
     n_lanes = lanes(nmos_y, -1, NMOS_LANES)
     x_lane = (pmos_y - X_LANE, pmos_y)
+    x_p_bus = ((x_lane[0] + x_lane[1] - X_BUS) / 2, (x_lane[0] + x_lane[1] + X_BUS) / 2)
 
     # rows
     n_dummies = row(d, top, nmos, nmos_dummy, slots, nmos_y, -1, n_lanes, x_lane, "gn", "sn")
@@ -204,22 +209,27 @@ def draw(d):
             if net == "sp_n":
                 x2 = width - side["sp"][0]
             d.box(top, "Metal3", x1, y1, x2, y2)
-    d.box(top, "Metal3", slot[1][0], x_lane[0], gap_risers[0] + RISER / 2, x_lane[1])
-    d.box(top, "Metal3", gap_risers[1] - RISER / 2, x_lane[0], slot[4][1], x_lane[1])
-    d.box(top, "Metal3", slot[2][0], x_lane[0], slot[3][1], x_lane[1])
+    d.box(top, "Metal3", slot[1][0], x_lane[0], joints[0] + RISER / 2, x_lane[1])
+    d.box(top, "Metal3", joints[1] - RISER / 2, x_lane[0], slot[4][1], x_lane[1])
+    d.box(top, "Metal3", slot[2][0], x_lane[1] - X_N_LANE, slot[3][1], x_lane[1])
 
-    # x_p joins its outer devices by a bus above the well tie, reached through the a|b gaps,
-    # because a lane across the middle pair would couple it to x_n
-    for x in gap_risers:
-        riser(d, top, x, x_lane[0], x_p_bus[1], (x_lane, x_p_bus))
-    d.box(top, "Metal3", gap_risers[0] - RISER / 2, x_p_bus[0], gap_risers[1] + RISER / 2, x_p_bus[1])
+    # x_p joins its outer devices by a metal5 bus over the x_n lane, because there it couples mostly
+    # to x_n, which loads both sides alike.
+    for x in joints:
+        d.stack(top, "Metal3", "Metal5", x - RISER / 2, x_p_bus[0], x + RISER / 2, x_p_bus[1])
+    d.box(top, "Metal5", joints[0] - RISER / 2, x_p_bus[0], joints[1] + RISER / 2, x_p_bus[1])
+
+    # x risers in the centre gap, mirrored. x_p's is on metal5, which couples less to the rows than
+    # x_n's metal2, and so takes back most of the load that the bus adds to x_p.
     x = centre - RISER_OFFSET
-    d.box(top, "Metal3", x - PAD / 2, x_p_bus[0], x + PAD / 2, height)
-    d.label(top, "Metal3", "x_p", x, height - PAD / 2)
+    d.box(top, "Metal5", x - RISER / 2, x_p_bus[0], x + RISER / 2, x_via[1])
+    d.stack(top, "Metal3", "Metal5", x - RISER / 2, x_via[0], x + RISER / 2, x_via[1])
     x = centre + RISER_OFFSET
-    riser(d, top, x, x_lane[0], x_n_via[1], (x_lane, x_n_via))
-    d.box(top, "Metal3", x - PAD / 2, x_n_via[0], x + PAD / 2, height)
-    d.label(top, "Metal3", "x_n", x, height - PAD / 2)
+    riser(d, top, x, x_lane[0], x_via[1], (x_lane, x_via))
+    for net, sign in (("x_p", -1), ("x_n", +1)):
+        x = centre + sign * RISER_OFFSET
+        d.box(top, "Metal3", x - PAD / 2, x_via[0], x + PAD / 2, height)
+        d.label(top, "Metal3", net, x, height - PAD / 2)
 
     # sn risers
     fall = min(y for y, _ in n_lanes.values()) - SPACE
