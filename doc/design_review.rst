@@ -85,10 +85,11 @@ plan, with the fix taken and the test or run that covers each one.
    * - R9
      - Fault reruns of 32 transients push a two-core CI run past its time.
      - time
-     - The CMFB swap is aimed at cmfb_phase_margin alone (four short reruns),
-       because the startup bench still settles under it.
-     - the faults check of signoff run. A whole CI run pinned to two cores is
-       not recorded.
+     - The CMFB swap is aimed at cmfb_phase_margin alone and the bias slip at
+       quad_current_op, both static benches of seconds. Only the bias slip's
+       model row reruns a long bench (the model at four corners).
+     - the faults check of signoff run, and the CPU minutes that .ci/run prints
+       last. A whole CI run pinned to two cores is not recorded.
    * - R10
      - A fault inside a drawn block changes nothing simulated.
      - blocks
@@ -267,8 +268,8 @@ review table.
        vcm_ref. A start-up kick on the NMOS reference, a hold on the PMOS
        reference released by a replica of the gate feed, a tail chain of the
        CMFB's own and 40 uA tails (doc/failures.rst).
-     - startup at every corner; the cmfb_swap fault is aimed at startup as
-       well as cmfb_phase_margin.
+     - startup at every corner, which prints the lowest and highest common
+       mode after the supply reaches 90 %.
    * - benches/noise.py typed out its own copy of the top-level wiring for the
        switch noise in transition, without the wire capacitors.
      - blocks
@@ -286,3 +287,29 @@ review table.
      - The six blocks are drawn and placed in cosira_core with straps of equal
        length for x, lo and if; every row runs on its one extraction.
      - lvs of cosira_core; doc/layout.rst gives the capacitance of each pair.
+
+Cost of proof
+-------------
+
+The plan's review of the LNA and the front end found that the cost of proof
+would not fit a CI machine of two cores once the I/Q pair and the front end add
+their transients (L5). The other findings of that review (L1 to L4) belong to
+the LNA, which is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L5. One mixer transient on the whole extracted core took 209 CPU s, and
+       the whole CI 283 CPU minutes, so a front end of 600 ns and four more
+       corners would not land on two cores in 120 minutes.
+     - time
+     - The core's extraction is reduced (doc/layout.rst), the mixer window is
+       60 ns after 100 ns of settling, and each fault reruns its shortest
+       bench. .ci/run prints the CPU minutes of the whole run.
+     - the last line of .ci/run, held at 80 CPU minutes for the mixer.
+
