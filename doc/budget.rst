@@ -101,11 +101,26 @@ LO feedthrough and the saturation margin in every sample.
 CPU
 ---
 
-A mixer transient (300 ns, 5 ps steps) at typical takes 49 s of one core on the
-folded extraction of the drawn cells and 273 s on Magic's netlists with one
-instance per finger (signoff sim mixer, typical, wall time of a single run), against
-the 2 minutes of the CPU budget. A mixer_mc sample runs two such transients. The
-whole of ``bash .ci/run`` took 399 s on 8 cores. A run pinned to two cores is not
+One mixer transient (160 ns, 5 ps steps, a window of 60 ns after 100 ns of
+settling) at typical takes 34.5 CPU s on the reduced extraction of the whole core
+(ngspice alone on the deck of ``signoff sim signoff/cosira.toml mixer --corner
+typical --samples 0`` at commit 54f758e, on an idle machine). The same deck over
+300 ns took 200 s on the unreduced extraction and 67 s on the reduced one
+(doc/layout.rst). The plan allows 90 s. Cutting the run from 300 to 160 ns and
+the window from five to three common periods moved the gain by under 0.001 dB
+and the output common mode by under 0.002 mV at typical and slow, read from one
+500 ns run at each corner with its data cut at each stop time. A step limit of
+20 ps for the start-up run and of 5 or 10 ps for the model's two-tone saved no
+time, because the local truncation error, not the limit, sets their steps.
+
+The whole of ``bash .ci/run`` on a fresh clone of commit 54f758e took 71.4 CPU
+minutes (user 68.8, system 2.5) and 986 s on 8 cores, against 283 CPU minutes and
+2252 s at commit d35f738. In a run of ``signoff run signoff/cosira.toml -j 3``
+at commit 9eda39f, timed by the files of each run, the spec check took about 51
+CPU minutes: mixer_mc 18.8, model 12.7, startup 10.7, mixer 2.6, the static
+benches 5.5 and the layout benches 0.5. Its faults took about 17, most of it the
+model bench rerun at four corners under the bias slip. The seven analog
+configurations took 3 CPU minutes together. A run pinned to two cores is not
 recorded.
 
 Error budget by block

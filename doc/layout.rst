@@ -250,5 +250,5 @@ couplings under 1 fF or under 10 fF as well changed the time by less than the sp
 between runs. These times are from ``signoff sim signoff/cosira.toml mixer --corner
 typical --samples 0`` on commit 5588984's extraction with the reduction's steps
 applied by hand, several runs sharing the machine. The core's 959 capacitors become
-228, and no net of the pair table below moves by more than 0.06 %. The
+229 (commit 54f758e), and no net of the pair table below moves by more than 0.06 %. The
 reduced netlist still matches the schematic in signoff's netgen run.

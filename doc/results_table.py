@@ -49,7 +49,8 @@ def main(table_path, run):
         START,
         f"From {run}. 'From' names what each figure was measured on. The extracted core is Magic's"
         " extraction of the whole drawn core (cosira_core, its six blocks and the straps between them)"
-        " with each device's fingers folded, and the coils are the lumped models outside it; signoff's"
+        " reduced as doc/layout.rst describes (fingers folded, serpentines as T sections, resistor bodies"
+        " eliminated, couplings under 0.1 fF grounded), and the coils are the lumped models outside it; signoff's"
         " status calls a netlist with any schematic in it (here the coils) the schematic."
         " The noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.",
         "",
