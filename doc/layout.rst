@@ -42,14 +42,17 @@ Cells
        if_n alternating with a dummy at each row end. The rsil sense resistors
        are two matched serpentines side by side.
    * - cosira_cmfb
-     - 54.7 x 27.6 um
+     - 54.9 x 43.2 um
      - The pair interleaved ABBA ABBA between dummies, the tails interdigitated,
-       the mirror a four-finger A B B A row.
+       the mirror a four-finger A B B A row. The start-up boost lies above the
+       mirror (NMOS row on a tie strip, a channel, PMOS row under an n-tap);
+       ctrl and vdd rise through it to their pads, and vss, cm and bias_tail
+       come up to it in columns at the left edge.
    * - cosira_bias
      - 63.4 x 83.1 um
      - The iref mirrors (xmref, xmpsink, xmtsink) on one row with dummies, the
-       PMOS diodes and mirrors side by side in one NWell, the start-up hold and
-       kick beside them.
+       PMOS diodes and mirrors side by side in one NWell, the kick and its
+       sense beside them.
    * - cosira_core
      - 188.2 x 239.5 um
      - cosira_gm at the bottom, the quad above its centre line, the LO buffer to
@@ -115,7 +118,9 @@ deck, Magic's extraction matched by netgen (LVS; the core against the leaf
 schematics, flat), and one row on the cell alone at the four locked corners on
 its extracted netlist. The figures below are from ``signoff run
 signoff/CELL.toml -j 2`` on each cell's sources as committed in 97e6549, each
-ending in SIGNOFF PASS with zero DRC errors and an LVS match.
+ending in SIGNOFF PASS with zero DRC errors and an LVS match; the cosira_cmfb
+and cosira_bias rows are from the same runs on the commit that added the
+start-up boost and removed the PMOS hold.
 
 .. list-table::
    :header-rows: 1
@@ -158,12 +163,12 @@ ending in SIGNOFF PASS with zero DRC errors and an LVS match.
      - 0.735
      - 0.328
    * - cosira_bias
-     - startup_current left in the kick and the hold at the operating point,
-       at most 0.05 uA
-     - 1.7e-4
-     - 9.4e-7
-     - 3.5e-4
-     - 1.4e-4
+     - startup_current left in the kick at the operating point, at most
+       0.05 uA
+     - 3.9e-5
+     - 2.6e-7
+     - 1.3e-4
+     - 2.2e-5
    * - cosira_core
      - output_cm at the core's operating point with the LO held, at most 40 mV
      - 1.37

@@ -1,4 +1,4 @@
-"""cosira_bias: matched reference rows over the two decoupling caps, the start-up hold and the replica
+"""cosira_bias: matched reference rows over the two decoupling caps, the kick sense and the replica
 and tail caps above them."""
 
 import klayout.db as db
@@ -88,7 +88,7 @@ MIRROR_GATES = ("vdd",) + ("bias_p",) * 4 + ("vdd",)
 # channel tracks bottom up: nets with pins below end low, nets with pins above sit high; kick ends
 # left of the bias_n column and bias_n starts there, so they share a track
 BAND_TRACKS = ("dref", "enable", "iref", "ptail", "bias_p", "tref", "kref", ("kick", "bias_n"))
-HOLD_TRACKS = ("vss", "hold", "kick", "replica")
+SENSE_TRACKS = ("vss", "kick", "replica")
 
 # the core's straps land on the bias_n and bias_p pads this far either side of the centre line
 PAD_OFFSET = 1.56
@@ -381,46 +381,29 @@ def reference_band(d, top, x0, y0):
     return {"channel": channel, "tie": tie, "tap": tap, "well": well}
 
 
-def hold_block(d, top, x0, y0):
-    """The start-up hold over an n-tap whose metal1 top is at y0: pmos below their channel, nmos above
-    it under a tie strip."""
-    sense_n = d.device("nmos", w="2u", l="0.13u", ng=1)
-    hold_n = d.device("nmos", w="0.5u", l="0.13u", ng=1)
+def sense_block(d, top, x0, y0, well_top):
+    """The kick sense over an n-tap whose metal1 top is at y0: its pmos below the channel, its nmos above
+    it under a tie strip; the pmos row is tall enough for its n-well to reach well_top."""
+    sense_n = d.device("nmos", w="0.5u", l="0.13u", ng=1)
     sense_p = d.device("pmos", w="0.5u", l="8u", ng=1)
-    hold_p = d.device("pmos", w="1u", l="0.13u", ng=1)
-    pullup = d.device("pmos", w="6u", l="0.13u", ng=1)
 
-    # pmos, tops in one line
-    p_top = grid(y0 + TAP_GAP + max(layer_box(d, device, "Activ").height() for device in (sense_p, hold_p, pullup)))
-    transistors = {}
-    x = x0
-    for name, device, stripes, gate in (("xmsp", sense_p, ("vdd", "kick"), "vss"),
-                                         ("xmhp", hold_p, ("vdd", "hold"), "kick"),
-                                         ("xmpu", pullup, ("vdd", "bias_p"), "hold")):
-        height = layer_box(d, device, "Activ").height()
-        transistors[name] = Transistor(d, top, device, x, p_top - height, stripes, (gate,), +1)
-        x = grid(transistors[name].mos.box.right + GROUP_GAP)
-    pmos = [transistors[name] for name in ("xmsp", "xmhp", "xmpu")]
-    p_straps = gate_straps(d, top, pmos)
-    for transistor in pmos:
-        to_edge(d, top, transistor, ("vdd",), y0)
+    p_top = grid(max(y0 + TAP_GAP + layer_box(d, sense_p, "Activ").height(), well_top - WELL_OVER))
+    transistors = {"xmsp": Transistor(d, top, sense_p, x0, p_top - layer_box(d, sense_p, "Activ").height(),
+                                      ("vdd", "kick"), ("vss",), +1)}
+    p_straps = gate_straps(d, top, [transistors["xmsp"]])
+    to_edge(d, top, transistors["xmsp"], ("vdd",), y0)
 
-    # nmos over the channel, the hold inverter's pair in one column
-    channel = Channel(d, top, p_top + FIRST_TRACK, HOLD_TRACKS)
+    channel = Channel(d, top, p_top + FIRST_TRACK, SENSE_TRACKS)
     n_bottom = grid(channel.top + LAST_TRACK + STRAP_CONTACT[1])
     transistors["xmsn"] = Transistor(d, top, sense_n, grid(x0 + GROUP_GAP), n_bottom, ("vss", "kick"),
                                      ("replica",), -1)
-    transistors["xmhn"] = Transistor(d, top, hold_n, transistors["xmhp"].x, n_bottom, ("vss", "hold"),
-                                     ("kick",), -1)
-    nmos = [transistors["xmsn"], transistors["xmhn"]]
-    n_straps = gate_straps(d, top, nmos)
-    tie_y = grid(max(transistor.mos.top for transistor in nmos) + TIE_GAP)
-    tie_right = transistors["xmpu"].mos.box.right
+    n_straps = gate_straps(d, top, [transistors["xmsn"]])
+    tie_y = grid(transistors["xmsn"].mos.top + TIE_GAP)
+    tie_right = max(transistor.mos.box.right for transistor in transistors.values())
     tie = strip(d, top, "ptap1", x0, tie_right, tie_y, TIE)
-    for transistor in nmos:
-        to_edge(d, top, transistor, ("vss",), tie.bottom)
+    to_edge(d, top, transistors["xmsn"], ("vss",), tie.bottom)
 
-    for name, drain in (("xmsp", "kick"), ("xmhp", "hold"), ("xmsn", "kick"), ("xmhn", "hold")):
+    for name, drain in (("xmsp", "kick"), ("xmsn", "kick")):
         for net, x, y in pins(transistors[name], (drain,)):
             channel.riser(net, x, y)
     channel.riser("vss", x0 + LINE, tie.center().y)
@@ -516,40 +499,38 @@ def draw(d):
             if net in channel.levels:
                 channel.riser(net, end.center().x, end.center().y)
 
-    # start-up hold over the band's n-tap, the pull-up's drain down to the bias_p track
-    hold = hold_block(d, top, STRIP + MARGIN, band["tap"].top)
-    pullup = hold["transistors"]["xmpu"]
-    for net, x, _ in pins(pullup, ("bias_p",)):
-        channel.riser(net, x, pullup.outer + PIN_DEPTH)
+    # kick sense over the band's n-tap, its n-well up to the replica's antenna diode
+    diode = d.device("dpantenna", w="0.48u", l="0.48u")
+    contact = layer_box(d, diode, "Cont")
+    diode_y = grid(band_top + MARGIN + LANDING + PLATE_SPACE + PIN)
+    diode_top = diode_y - contact.center().y + layer_box(d, diode, "NWell").top
+    sense = sense_block(d, top, STRIP + MARGIN, band["tap"].top, diode_top)
 
     # replica feed above the band, its replica end under the replica cap's landing
     feed_y = grid(band_top + MARGIN + LANDING / 2 - layer_box(d, replica_feed, "EXTBlock", TURN).height() / 2)
-    (replica_end, feed_end), feed_block = resistor(d, top, replica_feed, grid(hold["well"][2] + WELL_CLEAR), feed_y)
+    (replica_end, feed_end), feed_block = resistor(d, top, replica_feed, grid(sense["well"][2] + WELL_CLEAR), feed_y)
     channel.riser("bias_n", feed_end.center().x, feed_end.center().y)
     replica_x = grid(replica_end.center().x)
-    hold["channel"].riser("replica", replica_x, replica_end.center().y)
+    sense["channel"].riser("replica", replica_x, replica_end.center().y)
     replica_landing = (replica_x - LANDING / 2, band_top + MARGIN, replica_x + LANDING / 2,
                        band_top + MARGIN + LANDING)
     landing(d, top, *replica_landing)
 
     # antenna diode on the replica column, because xcrep's top plate is far beyond the antenna ratio of xmsn's gate
-    diode = d.device("dpantenna", w="0.48u", l="0.48u")
-    contact = layer_box(d, diode, "Cont")
-    diode_y = grid(replica_landing[3] + PLATE_SPACE + PIN)
     diode_at = place_device(d, top, diode, grid(replica_x - contact.center().x), grid(diode_y - contact.center().y))
     d.stack(top, "Metal1", "Metal3", replica_x - LINE / 2, diode_y - PIN / 2, replica_x + LINE / 2, diode_y + PIN / 2)
 
-    # its n-well joins the hold's, which the band's n-tap ties to vdd
+    # its n-well joins the sense's, which the band's n-tap ties to vdd
     diode_well = layer_box(d, diode, "NWell", diode_at)
-    if diode_well.bottom < hold["well"][1] or diode_well.top > hold["well"][3]:
-        raise RuntimeError("the antenna diode lies beyond the hold's n-well")
+    if diode_well.bottom < sense["well"][1] or diode_well.top > sense["well"][3]:
+        raise RuntimeError("the antenna diode lies beyond the sense's n-well")
     if diode_well.bottom < feed_block.top + WELL_CLEAR:
         raise RuntimeError("the antenna diode's n-well comes near the replica feed")
-    d.box(top, "NWell", hold["well"][2], diode_well.bottom, diode_well.right, diode_well.top)
+    d.box(top, "NWell", sense["well"][2], diode_well.bottom, diode_well.right, diode_well.top)
 
-    # kick from the hold's channel down to the band's, for the gates of xmken and xmkoff
-    steps = int(round((hold["well"][2] - hold["well"][0]) / SEARCH_STEP))
-    crossing(d, top, channel, hold["channel"], "kick", [grid(hold["well"][0] + k * SEARCH_STEP) for k in range(steps)])
+    # kick from the sense's channel down to the band's, for the gates of xmken and xmkoff
+    steps = int(round((sense["well"][2] - sense["well"][0]) / SEARCH_STEP))
+    crossing(d, top, channel, sense["channel"], "kick", [grid(sense["well"][0] + k * SEARCH_STEP) for k in range(steps)])
 
     # replica and tail caps above, their plates joined on vss; the tail cap leaves room for its pad
     replica_plate = layer_box(d, replica_cap, "Metal5")
@@ -600,14 +581,14 @@ def draw(d):
     d.label(top, "Metal3", "vss", STRIP / 2, grid(height / 2))
     d.stack(top, "Metal3", "Metal5", 0, plates["bias_n"].bottom + MARGIN, STRIP,
             plates["bias_n"].bottom + MARGIN + LANDING)
-    for tie in (band["tie"], hold["tie"]):
+    for tie in (band["tie"], sense["tie"]):
         d.stack(top, "Metal1", "Metal3", 0, tie.bottom, STRIP, tie.top)
         d.box(top, "Metal1", STRIP, tie.bottom, tie.left, tie.top)
-    tie = hold["tie"]
+    tie = sense["tie"]
     plate_x = replica_plate.left + MARGIN
     d.box(top, "Metal3", STRIP, tie.bottom, plate_x + LANDING, tie.top)
     d.stack(top, "Metal3", "Metal5", plate_x, tie.bottom, plate_x + LANDING, tie.top)
 
     channel.draw()
-    hold["channel"].draw()
+    sense["channel"].draw()
     return top

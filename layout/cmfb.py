@@ -1,5 +1,6 @@
 import klayout.db as db
 
+import bias
 from kit import STRAP_CONTACT, VIA_RULES, grid
 
 PAIR_ORDER = "dABBAABBAd"
@@ -24,6 +25,24 @@ ROW_GAP = 0.8
 UNIT_GAP = 0.7
 WELL_OVER = 0.6
 WELL_TAP_GAP = 1.0
+
+# start-up boost above the mirror: nmos row, channel, pmos row; devices as (name, w, l, ng, stripes, gates)
+BOOST_NMOS = [("xm7", "0.6u", "1u", 1, ("vss", "fall"), ("cm",)),
+              ("xm10", "1.6u", "2u", 1, ("vss", "stop"), ("bias_tail",)),
+              ("xm13", "0.5u", "0.13u", 1, ("vss", "go"), ("stop",)),
+              ("xm15", "2u", "0.13u", 1, ("vss", "pass"), ("fall",)),
+              ("xm14", "2u", "0.13u", 1, ("pass", "ctrl"), ("go",))]
+BOOST_PMOS = [("xm8", "0.3u", "1u", 1, ("vdd", "fall"), ("vss",)),
+              ("xm9", "10u", "2u", 4, ("stop", "vdd", "stop", "vdd", "stop"), ("ctrl",) * 4),
+              ("xm11", "0.3u", "8u", 1, ("vdd", "stop"), ("vss",)),
+              ("xm12", "0.5u", "0.13u", 1, ("vdd", "go"), ("stop",))]
+BOOST_TRACKS = ("cm", "bias_tail", "fall", "go", "stop", "ctrl", "vss")
+# columns at the left edge that bring vss, cm and bias_tail up to the boost, right of the cm and vref pads
+COLUMN_PITCH = 1.0
+# metal1 joining the pass stripes between the tie strip and the diffusion, clear of the tie's metal1 (M1.e)
+BRIDGE = (0.3, 0.5)
+# room kept about the ctrl and vdd columns that pass through the boost
+COLUMN_CLEAR = 0.7
 
 VIA = VIA_RULES["Via1"]
 STUB = VIA[0] + 2 * VIA[2]
@@ -100,10 +119,12 @@ def draw(d):
         else:
             drop(d, top, x, tail_tracks[next(drains)])
 
-    # bias_tail over the strap, out to a pad on the right edge
+    # bias_tail over the strap, out to a pad on the right edge and back to its column on the left edge
     bias_track = (bias_strap[1] + bias_strap[3]) / 2
     right = outline.right
-    track(d, top, "Metal2", bias_strap[0], right, bias_track)
+    columns = {net: grid(outline.left + PAD + bias.RISER_SPACE + index * COLUMN_PITCH)
+               for index, net in enumerate(("vss", "cm", "bias_tail"))}
+    track(d, top, "Metal2", columns["bias_tail"] - TRACK / 2, right, bias_track)
     for x1, x2 in tail.gates[1:last]:
         d.cuts(top, "Via1", x1, bias_track - TRACK / 2, x2, bias_track + TRACK / 2)
     pad = (right - PAD, bias_track - PAD / 2, right, bias_track + PAD / 2)
@@ -193,7 +214,6 @@ def draw(d):
     well = (mirror_x + mirror_activ.left - WELL_OVER, load.bottom - WELL_OVER,
             tap_x + tap_activ.right + WELL_OVER, strap[3] + WELL_OVER)
     d.box(top, "NWell", *well)
-    height = well[3]  # the cell's top edge
 
     # vdd: sources to a metal2 track into the tap, and the tap up to a metal3 pad on the top edge
     vdd_track = load.bottom + (load.top - load.bottom) / 4
@@ -204,10 +224,8 @@ def draw(d):
         drop(d, top, x, vdd_track)
     d.stack(top, "Metal1", "Metal3", tap_metal.left, tap_metal.bottom, tap_metal.right, tap_metal.top)
     tap_centre = tap_metal.center().x
-    d.box(top, "Metal3", tap_centre - PAD / 2, tap_metal.bottom, tap_centre + PAD / 2, height)
-    d.label(top, "Metal3", "vdd", grid(tap_centre), grid(height - PAD / 2))
 
-    # mirror and ctrl drains down to the pair, ctrl also up to a pad on the top edge
+    # mirror and ctrl drains down to the pair
     for net in ("mirror", "ctrl"):
         x = load.stripes[min(index for index, name in MIRROR_STRIPES.items() if name == net)]
         y1, y2 = drain_level - STACK / 2, drain_level + STACK / 2
@@ -215,6 +233,12 @@ def draw(d):
         riser(d, top, x, pair_tracks[net] - TRACK / 2, y2, [pair_tracks[net]])
         reach[net].append(x)
     ctrl_x = reach["ctrl"][-1]
+
+    # start-up boost above, its top the cell's top edge; ctrl and vdd pass up through it to their pads
+    height = boost(d, top, outline, well[3] + WELL_TAP_GAP, columns, ctrl_x, tap_centre,
+                   {"cm": gate_tracks["cm"], "bias_tail": bias_track}, high)
+    d.box(top, "Metal3", tap_centre - PAD / 2, tap_metal.bottom, tap_centre + PAD / 2, height)
+    d.label(top, "Metal3", "vdd", grid(tap_centre), grid(height - PAD / 2))
     d.box(top, "Metal3", ctrl_x - TRACK / 2, drain_level, ctrl_x + TRACK / 2, height)
     d.box(top, "Metal3", ctrl_x - PAD / 2, height - PAD, ctrl_x + PAD / 2, height)
     d.label(top, "Metal3", "ctrl", grid(ctrl_x), grid(height - PAD / 2))
@@ -224,3 +248,102 @@ def draw(d):
         x1, x2 = span(reach[net])
         track(d, top, "Metal2", x1, x2, pair_tracks[net])
     return top
+
+
+def boost(d, top, outline, y0, columns, ctrl_x, vdd_x, levels, high):
+    """The start-up boost from a tie strip at y0: nmos row, channel, pmos row and n-tap, across the cell
+    right of the left-edge columns and clear of the ctrl and vdd columns; cm and bias_tail come up from
+    their metal2 tracks at levels, vss from the pair's upper tie strip high. Returns its top edge."""
+    left = columns["bias_tail"] + COLUMN_PITCH
+    blocked = [(ctrl_x - TRACK / 2 - COLUMN_CLEAR, ctrl_x + TRACK / 2 + COLUMN_CLEAR),
+               (vdd_x - PAD / 2 - COLUMN_CLEAR, vdd_x + PAD / 2 + COLUMN_CLEAR)]
+
+    def devices(kind, rows):
+        made = []
+        for name, w, l, ng, stripes, gates in rows:
+            device = d.device(kind, w=w, l=l, ng=ng)
+            made.append((name, device, bias.layer_box(d, device, "Activ"), stripes, gates))
+        return made
+
+    def placed(rows, edge, side, x, avoid=()):
+        """Transistors in a row from x, their diffusion edges facing the channel in one line, skipping
+        the blocked columns and keeping the pins of their drains clear of the x positions in avoid."""
+        transistors = {}
+        for name, device, activ, stripes, gates in rows:
+            box = device.dbbox()
+            offsets = sorted({shape.dbox.center().x for shape in device.shapes(d.layer("Metal1")).each()})
+            pins = [offset - box.left for offset, net in zip(offsets, stripes) if net not in ("vss", "vdd")]
+            while True:
+                for low, high_x in blocked:
+                    if x + box.width() > low and x < high_x:
+                        x = grid(high_x)
+                if all(abs(x + pin - other) >= bias.RISER_SPACE for pin in pins for other in avoid):
+                    break
+                x = grid(x + 0.05)
+            y = edge - activ.top if side > 0 else edge - activ.bottom
+            transistors[name] = bias.Transistor(d, top, device, grid(x - box.left), grid(y), stripes, gates, side)
+            x = grid(transistors[name].mos.box.right + bias.GROUP_GAP)
+        if x > outline.right:
+            raise RuntimeError("the boost does not fit across the cmfb")
+        return transistors
+
+    nmos_rows = devices("nmos", BOOST_NMOS)
+    pmos_rows = devices("pmos", BOOST_PMOS)
+
+    # nmos row on its tie strip, tops in one line
+    n_top = grid(y0 + bias.TIE + bias.TIE_GAP + max(activ.height() for _, _, activ, _, _ in nmos_rows))
+    nmos = placed(nmos_rows, n_top, +1, left)
+    tie_strip = bias.strip(d, top, "ptap1", columns["vss"] - PAD / 2, outline.right, y0, bias.TIE)
+    for transistor in nmos.values():
+        bias.to_edge(d, top, transistor, ("vss",), tie_strip.top)
+    n_straps = bias.gate_straps(d, top, list(nmos.values()))
+
+    # pass joins xm15 and xm14 on metal1 under them, because its risers would sit too close to ctrl's
+    ends = [transistor.mos.stripes[transistor.nets.index("pass")] for transistor in (nmos["xm15"], nmos["xm14"])]
+    bottom = min(nmos[name].mos.bottom for name in ("xm15", "xm14"))
+    bridge = (tie_strip.top + BRIDGE[0], tie_strip.top + BRIDGE[1])
+    d.box(top, "Metal1", ends[0] - bias.STRIPE / 2, bridge[0], ends[1] + bias.STRIPE / 2, bridge[1])
+    for x in ends:
+        d.box(top, "Metal1", x - bias.STRIPE / 2, bridge[0], x + bias.STRIPE / 2, bottom)
+
+    # pmos row over the channel, bottoms in one line, under its n-tap
+    channel = bias.Channel(d, top, n_top + bias.FIRST_TRACK, BOOST_TRACKS)
+    p_bottom = grid(channel.top + bias.LAST_TRACK + STRAP_CONTACT[1])
+    drains = [x for transistor in nmos.values() for net, x in zip(transistor.nets, transistor.mos.stripes)
+              if net not in ("vss", "pass")]
+    pmos = placed(pmos_rows, p_bottom, -1, left, drains)
+    p_straps = bias.gate_straps(d, top, list(pmos.values()))
+    tap_y = grid(max(transistor.mos.top for transistor in pmos.values()) + bias.TAP_GAP)
+    tap_strip = bias.strip(d, top, "ntap1", left, outline.right, tap_y, bias.TAP)
+    for transistor in pmos.values():
+        bias.to_edge(d, top, transistor, ("vdd",), tap_strip.bottom)
+    well = (left - WELL_OVER, p_bottom - WELL_OVER, outline.right, tap_y + bias.TAP + WELL_OVER)
+    d.box(top, "NWell", *well)
+    d.stack(top, "Metal1", "Metal3", vdd_x - PAD / 2, tap_strip.bottom, vdd_x + PAD / 2, tap_strip.top)
+
+    # the ctrl and vdd columns pass through the channel; ctrl lands on its track there
+    span = (y0, well[3])
+    channel.risers.append(("ctrl", ctrl_x, *span))
+    for offset in (-PAD / 2 + TRACK / 2, 0, PAD / 2 - TRACK / 2):
+        channel.risers.append(("vdd", vdd_x + offset, *span))
+    channel.land("ctrl", ctrl_x)
+
+    # vss up from the pair's upper tie to this tie, cm and bias_tail up from their tracks into the channel
+    x = columns["vss"]
+    d.stack(top, "Metal1", "Metal3", x - TRACK / 2, high.bottom, x + TRACK / 2, high.top)
+    d.box(top, "Metal3", x - TRACK / 2, high.bottom, x + TRACK / 2, tie_strip.top)
+    channel.riser("vss", x, tie_strip.center().y)
+    for net, level in levels.items():
+        x = columns[net]
+        channel.column(net, x, level, channel.levels[net])
+        channel.land(net, x)
+        d.cuts(top, "Via2", x - TRACK / 2, level - TRACK / 2, x + TRACK / 2, level + TRACK / 2)
+
+    # drains into the channel, then the straps
+    for transistor in list(nmos.values()) + list(pmos.values()):
+        for net, x, y in bias.pins(transistor, [net for net in transistor.nets if net not in ("vss", "vdd", "pass")]):
+            channel.riser(net, x, y)
+    bias.strap_risers(d, top, channel, n_straps, n_top, +1)
+    bias.strap_risers(d, top, channel, p_straps, p_bottom, -1)
+    channel.draw()
+    return well[3]

@@ -32,17 +32,15 @@ xmtref tref tref vss vss sg13_lv_nmos w=16u l=2u ng=4 $ the cmfb tails copy it
 xrft tref bias_tail vss rppd w=1u l=8u b=0
 xcft bias_tail vss cap_cmim w=15u l=15u
 
-* start-up hold
-* The pmos transconductor gates start near 0.3 V, coupled to the grounded input, so bias_p
-* is pulled to vdd until a replica of the nmos gate feed (same rc) passes the sense
-* inverter's threshold. Both transconductors then come up within one feed time constant.
+* kick release
+* The kick runs until a replica of the nmos gate feed (same rc) passes the sense threshold.
+* bias_p is not held at vdd meanwhile: the pmos gates start near 0.3 V, coupled to the grounded
+* input, so the pmos transconductor leads anyway, and a hold only made In overtake Ip in one step
+* that slammed the if common mode to ground. The cmfb's start-up boost follows the gradual crossing.
 xrrep bias_n replica vss rppd w=0.5u l=38u b=0 $ 20 kohm, with xcrep the 22 ns of a gate feed
 xcrep replica vss cap_cmim w=27u l=27u $ 1.1 pF
 xdrep replica vdd dpantenna w=0.48u l=0.48u $ the plate of xcrep on a gate, reverse biased
-xmsn kick replica vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ strong, trips well below bias_n
+xmsn kick replica vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ trips 0.07 to 0.15 V below the final bias_n, so bias_n sags less after the kick
 xmsp kick vss vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 $ weak pull-up, a few uA
-xmhn hold kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmhp hold kick vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmpu bias_p hold vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ beats the 150 uA sink
 
 .ends cosira_bias

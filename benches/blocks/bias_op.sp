@@ -1,4 +1,4 @@
-cosira_bias operating point: start-up current left once the hold is released
+cosira_bias operating point: start-up current left once the kick is released
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
@@ -20,41 +20,32 @@ xtail_p tail bias_tail 0 0 sg13_lv_nmos w=16u l=2u ng=4
 xtail_n tail bias_tail 0 0 sg13_lv_nmos w=16u l=2u ng=4
 vtail tail 0 0.3
 
-* The extracted cell renames its devices, so the currents of xmksrc and xmpu are read from copies
-* of them biased at their own gate and drain voltages in a second operating point.
+* The extracted cell renames its devices, so the current of xmksrc is read from a copy of it
+* biased at its own gate and drain voltages in a second operating point.
 xkick kick_d kick_g vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
 vkick_g kick_g 0 0
 vkick_d kick_d 0 0
-xpullup pullup_d pullup_g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
-vpullup_g pullup_g 0 0
-vpullup_d pullup_d 0 0
 
 .control
 set num_threads=1
 op
-let hold_v = v(xdut.hold)
 let kref_v = v(xdut.kref)
 let iref_v = v(iref)
-let drain_v = v(bias_p)
 echo "bias_n_v = $&v(bias_n)"
 echo "iref_v = $&iref_v"
 echo "bias_p_v = $&v(bias_p)"
 echo "bias_tail_v = $&v(bias_tail)"
 let tail_ua = abs(i(vtail))*1e6
 echo "tail_ua = $&tail_ua"
-echo "hold_v = $&hold_v"
+echo "kick_v = $&v(xdut.kick)"
 echo "replica_v = $&v(xdut.replica)"
 echo "kref_v = $&kref_v"
 alter vkick_g dc = $&kref_v
 alter vkick_d dc = $&iref_v
-alter vpullup_g dc = $&hold_v
-alter vpullup_d dc = $&drain_v
 op
 let kick_ua = abs(i(vkick_d))*1e6
-let pullup_ua = abs(i(vpullup_d))*1e6
-let startup_ua = kick_ua + pullup_ua
+let startup_ua = kick_ua
 echo "kick_ua = $&kick_ua"
-echo "pullup_ua = $&pullup_ua"
 echo "startup_ua = $&startup_ua"
 .endc
 .end

@@ -2,11 +2,14 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from cosira_meas import settling, waveform
 
 PERIOD = 1e-9
 CM_TOLERANCE = 5e-3
 REFERENCE_BAND = 40e-3
+SUPPLY_UP = 0.9
 
 
 def main(folder):
@@ -18,6 +21,11 @@ def main(folder):
     lo_ns = settling.swing_time(time, data["lo_p"], PERIOD, 0.9 * vdd) * 1e9
     final_error = common[time > time[-1] - 20 * PERIOD].mean() - reference
     print(f"cm_final_error_mv = {abs(final_error) * 1e3:.6g}")
+
+    # how near the common mode comes to either rail once the supply is up
+    up = time >= time[np.argmax(data["vdd"] >= SUPPLY_UP * vdd)]
+    print(f"cm_low_v = {common[up].min():.6g}")
+    print(f"cm_high_v = {common[up].max():.6g}")
 
     # a common mode that never comes within the band of vcm_ref reads the whole run, a lower bound
     band = settling.band_time(time, common, PERIOD, reference, REFERENCE_BAND)

@@ -25,8 +25,8 @@ signal currents add.
 | cosira_gm | spice/cosira_gm.spice | per half: Mn two 30/0.2, Mp two 36/0.2, cap_cmim couplings, gate capacitors, rppd gate feeds, dpantenna gate diodes | layout/gm.py, rows A B B A with dummies |
 | cosira_quad | spice/cosira_quad.spice | four NMOS switches 40/0.3 | layout/quad.py, common centroid with dummies |
 | cosira_load | spice/cosira_load.spice | PMOS current sources 300/2, rsil sense resistors bridged by cap_cmim | layout/load.py, interdigitated with dummies |
-| cosira_cmfb | spice/cosira_cmfb.spice | degenerated NMOS pair with PMOS mirror load, two 40 uA tails | layout/cmfb.py, interdigitated with dummies |
-| cosira_bias | spice/cosira_bias.spice | references for both transconductor gates and the CMFB tail, start-up kick and hold | layout/bias.py, mirrors side by side with dummies |
+| cosira_cmfb | spice/cosira_cmfb.spice | degenerated NMOS pair with PMOS mirror load, two 40 uA tails, a start-up boost that pulls ctrl down while the common mode falls with the loads off | layout/cmfb.py, interdigitated with dummies |
+| cosira_bias | spice/cosira_bias.spice | references for both transconductor gates and the CMFB tail, start-up kick | layout/bias.py, mirrors side by side with dummies |
 | cosira_lobuf | spice/cosira_lobuf.spice | two self-biased inverter chains with a weak latch between them | layout/lobuf.py, chains mirrored |
 | cosira_core | spice/cosira_core.spice | the six blocks and the connections between them | layout/core.py, straps of equal length by coordinates |
 | cosira_coil | spice/cosira_coil.spice | lumped coil with a Q of 10 at 900 MHz | never drawn |
