@@ -25,8 +25,8 @@ signal currents add.
 | cosira_gm | spice/cosira_gm.spice | per half: Mn two 30/0.2, Mp two 36/0.2, cap_cmim couplings, gate capacitors, rppd gate feeds, dpantenna gate diodes | layout/gm.py, rows A B B A with dummies |
 | cosira_quad | spice/cosira_quad.spice | four NMOS switches 40/0.3 | layout/quad.py, common centroid with dummies |
 | cosira_load | spice/cosira_load.spice | PMOS current sources 300/2, rsil sense resistors bridged by cap_cmim | layout/load.py, interdigitated with dummies |
-| cosira_cmfb | spice/cosira_cmfb.spice | degenerated NMOS pair with PMOS mirror load, two 40 uA tails | layout/cmfb.py, interdigitated with dummies |
-| cosira_bias | spice/cosira_bias.spice | references for both transconductor gates and the CMFB tail, start-up kick and hold | layout/bias.py, mirrors side by side with dummies |
+| cosira_cmfb | spice/cosira_cmfb.spice | degenerated NMOS pair with PMOS mirror load, two 40 uA tails, a start-up boost that pulls ctrl down while the common mode falls with the loads off | layout/cmfb.py, interdigitated with dummies |
+| cosira_bias | spice/cosira_bias.spice | references for both transconductor gates and the CMFB tail, start-up kick | layout/bias.py, mirrors side by side with dummies |
 | cosira_lobuf | spice/cosira_lobuf.spice | two self-biased inverter chains with a weak latch between them | layout/lobuf.py, chains mirrored |
 | cosira_core | spice/cosira_core.spice | the six blocks and the connections between them | layout/core.py, straps of equal length by coordinates |
 | cosira_coil | spice/cosira_coil.spice | lumped coil with a Q of 10 at 900 MHz | never drawn |
@@ -67,10 +67,13 @@ the corners moved by less than 0.1 dB, 0.5 mV or 1 % of its value. The three
 mismatch rows moved further (output common mode 6.48 to 8.66 mV, gain shift 0.74
 to 0.27 dB, LO at the IF -42.5 to -43.6 dBm), because the reduced netlist holds
 fewer resistor devices in another order, so each fixed seed draws other samples.
-The spread of each resistor is set by its area, which the T sections keep. The
-start-up trace still takes the IF common mode near ground once the supply is up
-(cm_low_v of the startup bench, -0.011 to 0.017 V over the corners, and
-cm_high_v up to 1.00 V at fast), which stands in signoff/pending.
+The spread of each resistor is set by its area, which the T sections keep. In that
+run the start-up trace still took the IF common mode near ground once the supply
+was up (cm_low_v of the startup bench, -0.011 to 0.017 V over the corners). The
+CMFB amplifier's start-up boost and the bias cell without its PMOS hold, merged
+after it, keep it at 0.12 to 0.41 V low and at most 1.04 V high (signoff sim
+signoff/cosira.toml startup, each corner, on their commit 9459ea9), and the CI
+run that lands them is named in the closing note.
 
 The IIP3 row is judged on the Verilog-A model, as the specification asks. The
 transistor two-tones of make twotone (doc/twotone.rst) gave -5.6 dBm at typical
