@@ -269,7 +269,8 @@ review table.
        reference released by a replica of the gate feed, a tail chain of the
        CMFB's own and 40 uA tails (doc/failures.rst).
      - startup at every corner, which prints the lowest and highest common
-       mode after the supply reaches 90 %.
+       mode after the supply reaches 90 %. The hold was later replaced by a
+       start-up boost in the CMFB amplifier (doc/failures.rst).
    * - benches/noise.py typed out its own copy of the top-level wiring for the
        switch noise in transition, without the wire capacitors.
      - blocks
