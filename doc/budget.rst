@@ -113,9 +113,10 @@ and the output common mode by under 0.002 mV at typical and slow, read from one
 20 ps for the start-up run and of 5 or 10 ps for the model's two-tone saved no
 time, because the local truncation error, not the limit, sets their steps.
 
-The whole of ``bash .ci/run`` on a fresh clone of commit 54f758e took 71.4 CPU
-minutes (user 68.8, system 2.5) and 986 s on 8 cores, against 283 CPU minutes and
-2252 s at commit d35f738. In a run of ``signoff run signoff/cosira.toml -j 3``
+The whole of ``bash .ci/run`` on a fresh clone of commit a9f1098 took 76.2 CPU
+minutes (user 73.7, system 2.5) and 1031 s on 8 cores, against 283 CPU minutes and
+2252 s at commit d35f738 (71.4 CPU minutes at commit 54f758e, before the start-up
+boost, whose start-up runs settle later). In a run of ``signoff run signoff/cosira.toml -j 3``
 at commit 9eda39f, timed by the files of each run, the spec check took about 51
 CPU minutes: mixer_mc 18.8, model 12.7, startup 10.7, mixer 2.6, the static
 benches 5.5 and the layout benches 0.5. Its faults took about 17, most of it the

@@ -35,45 +35,44 @@ signal currents add.
 ## Results
 
 <!-- results: written by doc/results_table.py -->
-From the run `bash .ci/run` (make check) on a fresh clone of commit 54f758e, at the corners typical, slow, slow_hot and fast of signoff/corners.limits.toml, with 16 mismatch samples at slow; its spec check of signoff/cosira.toml passed all 19 items in 499 s, and the whole run took 986 s on 8 cores and 71.4 CPU minutes. 'From' names what each figure was measured on. The extracted core is Magic's extraction of the whole drawn core (cosira_core, its six blocks and the straps between them) reduced as doc/layout.rst describes (fingers folded, serpentines as T sections, resistor bodies eliminated, couplings under 0.1 fF grounded), and the coils are the lumped models outside it; signoff's status calls a netlist with any schematic in it (here the coils) the schematic. The noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.
+From the run `bash .ci/run` (make check) on a fresh clone of commit a9f1098, at the corners typical, slow, slow_hot and fast of signoff/corners.limits.toml, with 16 mismatch samples at slow; its spec check of signoff/cosira.toml passed all 19 items in 546 s, and the whole run took 1031 s on 8 cores and 76.2 CPU minutes. 'From' names what each figure was measured on. The extracted core is Magic's extraction of the whole drawn core (cosira_core, its six blocks and the straps between them) reduced as doc/layout.rst describes (fingers folded, serpentines as T sections, resistor bodies eliminated, couplings under 0.1 fF grounded), and the coils are the lumped models outside it; signoff's status calls a netlist with any schematic in it (here the coils) the schematic. The noise figure is an estimate from .noise. 'Where' names the corner or mismatch sample of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
 | Conversion gain, differential IF over available RF voltage | at least 12 | 15.509 | dB | slow_hot | 15.509 | 17.483 | met on the schematic | extracted core |
 | DSB noise figure, estimate from .noise | at most 12 | 5.2333 | dB | slow_hot | 3.8754 | 5.2333 | met on the schematic | extracted core |
-| Output common mode from reference, LO running, every mismatch sample | at most 40 | 8.655 | mV | slow sample 6 | 1.4736 | 8.655 | met on the schematic | extracted core |
-| Conversion gain shift from the mismatch-free value, every mismatch sample | at most 1 | 0.27336 | dB | slow sample 9 | 0.012619 | 0.27336 | met on the schematic | extracted core |
-| LO at the IF output, differential, worst mismatch sample | at most -30 | -43.629 | dBm | slow sample 4 | -85.856 | -43.629 | met on the schematic | extracted core |
-| IIP3, two-tone at 899.5 and 900.5 MHz, model | at least -15 | -8.8633 | dBm | slow | -8.8633 | -6.3977 | met on the schematic | model |
-| Power from the supply, LO buffer included | at most 9 | 5.9118 | mW | typical | 5.9118 | 5.9118 | met on the schematic | extracted core |
+| Output common mode from reference, LO running, every mismatch sample | at most 40 | 7.9554 | mV | slow sample 9 | 0.08576 | 7.9554 | met on the schematic | extracted core |
+| Conversion gain shift from the mismatch-free value, every mismatch sample | at most 1 | 0.30266 | dB | slow sample 10 | 0.0025987 | 0.30266 | met on the schematic | extracted core |
+| LO at the IF output, differential, worst mismatch sample | at most -30 | -43.282 | dBm | slow sample 4 | -81.589 | -43.282 | met on the schematic | extracted core |
+| IIP3, two-tone at 899.5 and 900.5 MHz, model | at least -15 | -8.8614 | dBm | slow | -8.8614 | -6.3973 | met on the schematic | model |
+| Power from the supply, LO buffer included | at most 9 | 5.9292 | mW | typical | 5.9292 | 5.9292 | met on the schematic | extracted core |
 | Differential S11 at 900 MHz | at most -10 | -11.021 | dB | slow_hot | -20.819 | -11.021 | met on the schematic (stretch) | extracted core |
 | DSB noise figure estimate at typical | at most 9 | 4.4366 | dB | typical | 4.4366 | 4.4366 | met on the schematic (stretch) | extracted core |
 | Conversion gain at the typical corner alone | at least 12 | 16.604 | dB | typical | 16.604 | 16.604 | met on the schematic | extracted core |
-| Common-mode feedback loop phase margin | at least 45 | 53.19 | deg | slow | 53.19 | 68.18 | met on the schematic | extracted core |
-| From supply ramp to LO buffer swinging and output common mode settled | at most 500 | 274 | ns | slow | 154 | 274 | met on the schematic | extracted core |
-| Model against transistors, conversion gain | at most 0.5 | 0.36902 | dB | fast | 0.0016485 | 0.36902 | met on the schematic | model |
-| Quad current per half over the two-tone peak signal current | at least 3 | 3.5032 |  | fast | 3.5032 | 5.2308 | met on the schematic | extracted core |
+| Common-mode feedback loop phase margin | at least 45 | 53.337 | deg | slow | 53.337 | 68.219 | met on the schematic | extracted core |
+| From supply ramp to LO buffer swinging and output common mode settled | at most 500 | 290 | ns | slow_hot | 197 | 290 | met on the schematic | extracted core |
+| Model against transistors, conversion gain | at most 0.5 | 0.36945 | dB | fast | 0.001472 | 0.36945 | met on the schematic | model |
+| Quad current per half over the two-tone peak signal current | at least 3 | 3.5032 |  | fast | 3.5032 | 5.2307 | met on the schematic | extracted core |
 | Quad current per half over the two-tone peak signal current, operating point with the LO held | at least 3 | 3.4134 |  | fast | 3.4134 | 5.0302 | met on the schematic | extracted core |
 | LO swing at the quad gates, share of the supply | at least 90 | 104.27 | % | fast | 104.27 | 107.91 | met on the schematic | extracted core |
-| Saturation margin of transconductors and loads, minimum over the transient, mismatch-free | at least 0 | 151.95 | mV | slow_hot | 151.95 | 371.93 | met on the schematic | extracted core |
-| Saturation margin of transconductors and loads, minimum over the transient, every mismatch sample | at least 0 | 169.13 | mV | slow sample 6 | 169.13 | 204.01 | met on the schematic | extracted core |
+| Saturation margin of transconductors and loads, minimum over the transient, mismatch-free | at least 0 | 151.95 | mV | slow_hot | 151.95 | 371.94 | met on the schematic | extracted core |
+| Saturation margin of transconductors and loads, minimum over the transient, every mismatch sample | at least 0 | 168.49 | mV | slow sample 8 | 168.49 | 201.94 | met on the schematic | extracted core |
 | N+ areas outside NWell with a part further than 20 um from a substrate tie (LU.b), drawn cells | at most 0 | 0 |  | typical | 0 | 0 | met | drawn GDS |
 | Spaces below the wide-line rules of Metal1 to Metal5 and TopMetal2, drawn cells | at most 0 | 0 |  | typical | 0 | 0 | met | drawn GDS |
 | Antenna rule violations of the kit's deck (Ant.a to Ant.i), every drawn cell | at most 0 | 0 |  | typical | 0 | 0 | met | drawn GDS |
 <!-- end of results -->
 
 Against the CI run of commit 97e6549 on the unreduced extraction, every figure of
-the corners moved by less than 0.1 dB, 0.5 mV or 1 % of its value. The three
-mismatch rows moved further (output common mode 6.48 to 8.66 mV, gain shift 0.74
-to 0.27 dB, LO at the IF -42.5 to -43.6 dBm), because the reduced netlist holds
-fewer resistor devices in another order, so each fixed seed draws other samples.
-The spread of each resistor is set by its area, which the T sections keep. In that
-run the start-up trace still took the IF common mode near ground once the supply
-was up (cm_low_v of the startup bench, -0.011 to 0.017 V over the corners). The
-CMFB amplifier's start-up boost and the bias cell without its PMOS hold, merged
-after it, keep it at 0.12 to 0.41 V low and at most 1.04 V high (signoff sim
-signoff/cosira.toml startup, each corner, on their commit 9459ea9), and the CI
-run that lands them is named in the closing note.
+the corners moved by less than 0.1 dB, 0.5 mV or 1 % of its value, except the
+start-up time, which the start-up boost moved (274 to 290 ns worst, now at
+slow_hot), and the power, which its replica adds 0.3 % to. The three mismatch rows
+moved further (output common mode 6.48 to 7.96 mV, gain shift 0.74 to 0.30 dB,
+LO at the IF -42.5 to -43.3 dBm), because the reduced netlist holds fewer
+resistor devices in another order, so each fixed seed draws other samples. The
+spread of each resistor is set by its area, which the T sections keep. After the
+supply is up the IF common mode stays between 0.12 and 1.04 V at every corner
+(cm_low_v and cm_high_v of the startup bench in the same run), where it fell to
+about 0 V before (doc/failures.rst).
 
 The IIP3 row is judged on the Verilog-A model, as the specification asks. The
 transistor two-tones of make twotone (doc/twotone.rst) gave -5.6 dBm at typical
