@@ -89,8 +89,9 @@ The DSB noise figure is an estimate from .noise with the LO held in each static
 state, by the formula of the architecture, with the switch noise taken from the
 quad and load with both gates at the measured LO crossing, weighted by the share
 of the period in which both switches of a half conduct. The IF impedance in the
-formula is the static one from .ac, which is higher than the commutated one, so
-the estimate leans low. The noise bench prints the share and both impedances.
+formula is the static one from .ac. The estimate leans low, for the reasons that
+the Cosira datasheet gives in its section Noise figure. The noise bench prints
+the share and both impedances.
 
 Mismatch
 --------

@@ -39,6 +39,15 @@ TWOTONE_COLUMNS = ("corner", "source", "iip3_dbm", "fundamental_slope", "im3_slo
 TWOTONE_LEVEL = ("level_dbm", "level")
 CROSSINGS_COLUMNS = ("corner", "gain_db", "nf_dsb_db", "power_mw", "lo_if_dbm", "iq_p_ma", "iq_n_ma", "sat_margin_mv")
 
+# Sections of the committed datasheet whose figures were made before the whole drawn core (load, bias and LO buffer
+# still schematics), with the run that made them. The sentence goes at the head of the section; drop an entry when its
+# section is remade on the whole core.
+BEFORE_CORE = {
+    "results": "the CI run of commit 1207446",
+    "mismatch": "the 100-sample run of commit 074ef9a",
+    "twotone": "make twotone on the three drawn cells of commit da5a025",
+}
+
 PINS = (
     ("vdd", "supply", "positive supply", "1.08 to 1.32 V, 1.2 V nominal"),
     ("vss", "supply", "ground and substrate", "0 V"),
@@ -419,6 +428,8 @@ def number(value, digits=5):
 
 
 class Datasheet:
+    before_core = BEFORE_CORE
+
     def __init__(self, run, model_run, doc=DOC, records=RECORDS, config=CONFIG):
         self.run, self.model_run, self.doc, self.records, self.config = run, model_run, doc, records, config
         self.rows = spec_rows(config)
@@ -447,6 +458,13 @@ class Datasheet:
     def say(self, *paragraphs):
         for paragraph in paragraphs:
             self.lines += [paragraph, ""]
+
+    def provenance(self, section, what):
+        """The sentence that names the run of a section made before the whole drawn core, or nothing."""
+        if section not in self.before_core:
+            return []
+        return [f"{what} {self.before_core[section]}, which predates the whole drawn core (the load, bias and LO"
+                " buffer were still schematics); the README's results table holds the whole core's CI figures."]
 
     def write(self):
         self.opening()
@@ -505,7 +523,8 @@ class Datasheet:
         if borrowed:
             words += (f" The model bench was not part of that run, so its rows come from {describe(self.model_run, self.config)},"
                       " as the column 'Run' shows.")
-        self.say("## Results", words, table(("Row", "Limit", "Worst", "Unit", "Where", "Status", "From", "Run"), found))
+        self.say("## Results", *self.provenance("results", "This section comes from"), words,
+                 table(("Row", "Limit", "Worst", "Unit", "Where", "Status", "From", "Run"), found))
 
     def conditions(self):
         found = []
@@ -533,8 +552,10 @@ class Datasheet:
                  " devices are silent in a transient. With the LO held in each of its two static states, .noise gives"
                  " the noise at the quad's input and at the IF output. The commutation weights are applied to them"
                  " as described in the Cosira architecture, section Bench and definitions, and the switch noise in"
-                 " transition comes from a run with the quad's gates at the LO crossing. Folding the whole RF-side"
-                 " noise makes the estimate pessimistic.")
+                 " transition comes from a run with the quad's gates at the LO crossing. The estimate leans low. It"
+                 " takes the source resistors' noise at the corner temperature rather than at 290 K, which at 85 C"
+                 " understates F - 1 by the factor 290/358 (and at -20 C overstates it by 290/253), and it converts"
+                 " with the static IF impedance, which lies above the commutated one.")
         if picked is None:
             figures = "The noise bench was not part of this run, so no estimate is given."
         else:
@@ -640,6 +661,7 @@ class Datasheet:
                        if column in limits}
         plot_mismatch(self.figure("mismatch"), rows, path, line_limits)
         self.say(
+            *self.provenance("mismatch", "This record comes from"),
             f"The record {path} holds {len(rows)} mismatch samples. Its first line reads: {comment}. The worst is the"
             " largest value, and the least for the saturation margin.",
             table(("Figure", "Limit", "Worst", "Sample", "Mean", "Sigma", "Unit"), found),
@@ -664,6 +686,7 @@ class Datasheet:
             figures = [number(shown[column][index], 4) for column in TWOTONE_COLUMNS[2:]]
             found.append((row["corner"], row["source"], row[level].strip() or "both levels", *figures))
         self.say(
+            *self.provenance("twotone", "This record comes from"),
             f"From {path}, whose first line reads: {comment}.",
             table(("Corner", "Source", "Level (dBm a tone)", "IIP3 (dBm)", "Fundamental slope", "IM3 slope"), found),
         )

@@ -288,6 +288,11 @@ review table.
      - The six blocks are drawn and placed in cosira_core with straps of equal
        length for x, lo and if; every row runs on its one extraction.
      - lvs of cosira_core; doc/layout.rst gives the capacitance of each pair.
+   * - The datasheet called the noise estimate pessimistic, and its tables did
+       not say that they predate the whole drawn core.
+     - cosmetic
+     - Words only: why the estimate reads low, and each table's source run.
+     - none; read in the datasheet.
 
 Cost of proof
 -------------
